@@ -1,0 +1,100 @@
+* settling bench
+
+.include ../circuit/isophase.sp
+.include loads.sp
+.include decoder_cosim.sp
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Rref vdd iref 10meg
+
+* input held at +100 mV
+Vcm cm 0 0.8
+Ep sigp cm half 0 1
+En sign cm half 0 -1
+Vhalf half 0 0.05
+Rp sigp vinp 1k
+Rn sign vinn 1k
+
+* range fast, low power, fast
+* Each change falls where both clocks are low, so the clock never gives a short pulse.
+Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0 2623n 0 2623.05n {vdd})
+Rrange rangeo range 100
+
+* clock follows the range, 200 MHz or 25 MHz
+Vfast cfast 0 PULSE(0 {vdd} 0 50p 50p 2.45n 5n)
+Vslow cslow 0 PULSE(0 {vdd} 0 50p 50p 19.95n 40n)
+Bclk clko 0 V = v(rangeo) > {vdd/2} ? v(cfast) : v(cslow)
+Rclk clko clk 50
+
+* decoder reset
+Vrst rsto 0 PWL(0 0 20n 0 20.05n {vdd})
+Rrst rsto rst_n 100
+
+Xdut vdd 0 vinp vinn iref range clk
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 isophase
+Xload 0
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 decoder_loads
+
+Xdecoder clk rst_n range
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14
++ code0 code1 code2 code3 code4 code5 valid decoder_cosim
+
+.ic v(xdut.ta0)=0 v(xdut.tb0)=0
+.save v(range) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.vtail_fast) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
+
+.control
+tran 50p 3.3u
+meas tran vtail_min min v(xdut.vtail_fast) from=600n
+meas tran vtail_max max v(xdut.vtail_fast) from=600n
+let vtail_fast_swing_mv = (vtail_max - vtail_min) * 1000
+print vtail_fast_swing_mv
+let range = v(range)
+let clk = v(clk)
+let valid = v(valid)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let code4 = v(code4)
+let code5 = v(code5)
+let ta0 = v(xdut.ta0)
+let ta1 = v(xdut.ta1)
+let ta2 = v(xdut.ta2)
+let ta3 = v(xdut.ta3)
+let ta4 = v(xdut.ta4)
+let ta5 = v(xdut.ta5)
+let ta6 = v(xdut.ta6)
+let ta7 = v(xdut.ta7)
+let ta8 = v(xdut.ta8)
+let ta9 = v(xdut.ta9)
+let ta10 = v(xdut.ta10)
+let ta11 = v(xdut.ta11)
+let ta12 = v(xdut.ta12)
+let ta13 = v(xdut.ta13)
+let ta14 = v(xdut.ta14)
+let tb0 = v(xdut.tb0)
+let tb1 = v(xdut.tb1)
+let tb2 = v(xdut.tb2)
+let tb3 = v(xdut.tb3)
+let tb4 = v(xdut.tb4)
+let tb5 = v(xdut.tb5)
+let tb6 = v(xdut.tb6)
+let tb7 = v(xdut.tb7)
+let tb8 = v(xdut.tb8)
+let tb9 = v(xdut.tb9)
+let tb10 = v(xdut.tb10)
+let tb11 = v(xdut.tb11)
+let tb12 = v(xdut.tb12)
+let tb13 = v(xdut.tb13)
+let tb14 = v(xdut.tb14)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt range clk valid code0 code1 code2 code3 code4 code5 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,25 @@
+* bias
+
+.subckt bias vdd vss iref range vtail_fast vtail_low sel_fast sel_low
+
+* reference diode
+XMr iref iref vss vss sg13_lv_nmos w=14u l=4u ng=2  ; 10 uA at the tails' current density, tails mirror it
+
+* tail gate lines
+* Each line is fed from the diode through its own filter resistor, so the
+* range switches never reach the reference or the other line.
+XRf iref vtail_fast vss rppd w=0.5u l=19u  ; 10 kOhm, 70 ns with the fast tail gates
+XRl iref vtail_low vss rppd w=0.5u l=19u  ; 10 kOhm, 30 ns with the low-power tail gates
+Xwf vtail_fast vss cparasitic c=20f  ; wire estimate to the tails
+Xwl vtail_low vss cparasitic c=20f  ; wire estimate to the tails
+
+* range buffer
+XMi1p rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMi1n rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMi2p sel_fast rangeb vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives the two fast tail switches
+XMi2n sel_fast rangeb vss vss sg13_lv_nmos w=2u l=0.13u
+XMi3p sel_low sel_fast vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives the 30 load switches
+XMi3n sel_low sel_fast vss vss sg13_lv_nmos w=2u l=0.13u
+Xws sel_low vss cparasitic c=30f  ; wire estimate along both rings
+
+.ends

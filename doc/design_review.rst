@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of isophase was reviewed before design work began. The reviewers had
+only the requirements and the plan, and each finding below comes with the case
+that fails. The table keeps the finding, the change made for it and the run
+that covers it. A run marked *not built yet* has no bench so far, and the
+finding stays open until it has one.
+
+Plan findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - Fast range, typical, +200 mV. A pair degenerated to about 0.15 V
+       reaches only about 56% current modulation once body effect is
+       counted, so the one-sided swing falls below 20 MHz.
+     - The pair was widened to 96 um/1 um and R_D cut to 1.6 kOhm, so the
+       modulation at 200 mV is 80% to 87% over the corners. The sizing
+       script prints it per corner.
+     - Sizing script (modulation table), tuning bench rows fast_swing at
+       every corner.
+   * - R2
+     - serious
+     - Low-power range at fast_hot. Dividing the ring current by 11 leaves
+       the rail mostly threshold, so the top frequency passes 10.6 MHz and
+       the slow_cold swing falls below 2.5 MHz.
+     - The current is divided by 4 and a cap_cmim load is switched onto every
+       stage. The ring devices use 0.5 um channels, which hold the frequency
+       spread at fixed current to about 1.04 between slow_cold and fast_hot.
+     - Tuning bench at the three corners. The crossings run is not made yet.
+   * - R3
+     - serious
+     - Low power to fast, slow_cold. Grounded fast tail gates share charge
+       with the bias diode on reconnection and recharge from 10 uA for over
+       100 ns.
+     - The tail gate lines never move. An NMOS switch in series with each
+       fast tail, driven by sel_fast, turns the fast slice off.
+     - Settling bench, both directions, printing the swing of vtail_fast
+       after the toggles.
+   * - R4
+     - serious
+     - Fast to low power, +100 mV. The difference steps about 7 to 1, and
+       the rail and mirror gate time constants give 1% settling after more
+       than 200 ns.
+     - A 4 to 1 current step, and a settling chain budget that the sizing
+       script prints per corner.
+     - Settling bench row settle_to_low_power at every corner.
+   * - R5
+     - serious
+     - Fast to low power with the clock changing from 200 to 25 MHz. During
+       the first slow clocks the rings still run fast, wrap modulo 30 and
+       give a code of the wrong sign while valid is high.
+     - The decoder synchronises range and holds valid low, with the code at
+       0, for 8 clocks after every change.
+     - Settling bench with the decoder in co-simulation, printing
+       wrong_sign_codes. The decoder's own self-checking bench is not built
+       yet.
+   * - R6
+     - serious
+     - settle_to_low_power. An estimate from one rising and one falling
+       crossing alternates by about 0.3% per ring, so the difference never
+       stays in its 1% band.
+     - Each ring is timed between same-direction crossings two taps apart,
+       stamped at the middle of the interval.
+     - Unit tests of the estimator on a synthetic ring with rise delay 1.1
+       and 0.91 times the fall delay. The held-range stability run is not
+       made yet.
+   * - R7
+     - serious
+     - Kv curves taken from the core alone miss the latch input load and
+       read the model's codes per volt 3% to 4% high.
+     - The model is to take its curves from isophase with the sampler
+       attached.
+     - Not built yet (model and agreement rows).
+   * - R8
+     - serious
+     - CI time. The first CPU plan left out the faults and underestimated
+       the rejection run.
+     - Rejection holds the sampler clock and runs all its states in one
+       transient. No fault aims at the rejection rows. Every bench's
+       measured time is in its minutes setting.
+     - Timed signoff sim runs, and the wall time of CI from its log.
+   * - R9
+     - minor
+     - slow_cold, +200 mV, supply 1.05 V. The input device on the high pin
+       sits at the edge of saturation.
+     - The tune mirror diode is sized for a low V_SG, and the sizing script
+       prints the saturation margin of every signal-path device.
+     - Sizing script margin table.
+   * - R10
+     - minor
+     - The plan's numbers disagreed with each other.
+     - The sizing script prints the whole budget table.
+     - Sizing script against the power and tuning benches.
+   * - R11
+     - minor
+     - Latches driven from the bench clock would leave the clock power out
+       of the power rows.
+     - The clock buffer sits inside the sampler and draws from vdd.
+     - Power bench row power_fast.
+   * - R12
+     - minor
+     - The kit has no mismatch of R_thev, which dominates the supply error,
+       so simulated PSRR reads high.
+     - The PSRR target is 10 dB above the limit. The datasheet says which
+       path is not simulated.
+     - Datasheet PSRR section, not written yet.
+   * - R13
+     - minor
+     - Kickback from the sampling clock could lock a ring at a whole number
+       of stage delays per clock and leave a dead zone around zero input.
+     - The latch has kickback cancelling devices, and the conversion bench
+       includes +-10 mV levels with the clock running.
+     - Conversion rows. The fine sweep around zero is not made yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - A 15-stage ring can also run with three edges five stages apart. The
+       Johnson code then has three boundaries and the decoded phase is
+       wrong while valid is high. A clean power-up in simulation never
+       visits that state.
+     - Open.
+     - A start-up case that begins with edges at taps 0, 5 and 10.
+   * - S2
+     - serious
+     - With the sampler clock stopped, the rejection bench cannot show a ring
+       locked to the clock by kickback, which turns a supply step into a
+       frequency difference.
+     - Open.
+     - A rejection run with the clock at 200 MHz and one ring near 40 MHz.

@@ -1,0 +1,1 @@
+"""isophase measurements"""

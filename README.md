@@ -1,0 +1,101 @@
+# isophase
+
+isophase is a pseudo-differential ring-oscillator VCO quantizer on IHP SG13G2
+1.2 V MOS, made for the digital control loop of a multiphase buck controller.
+It turns a differential error voltage into a first-order noise-shaped code at
+200 MS/s (fast range) or 25 MS/s (low-power range). Two current-fed rings share
+one supply and one layout, so a supply or common-mode step moves both alike and
+reaches the code only through their mismatch (Borgmans and Rombouts, *The
+Mismatch Performance of Pseudo Digital Ring Oscillators Used in VCO ADCs: PSRR
+and CMRR*, Section IV).
+
+```
+ vinp ─┐   ┌─────────────── core ────────────────────────┐
+ vinn ─┼──►│ transconductor ─► tune mirror A ─► ring A   │─ ta[14:0] ─┐
+       │   │ fast and low      ─► tune mirror B ─► ring B │─ tb[14:0] ─┤
+       │   │ slices, rppd R_D     (switched cap_cmim)     │            ▼
+ iref ─┼──►└──────────▲───────────────────▲───────────────┘   sampler (30 StrongARM
+range ─┴──► bias ─────┘ vtail_fast/low    │ sel_low                  latches, clock buffer)
+            (reference diode, range buffer: sel_fast, sel_low)         │ sa, sb
+                                                              clk ────►│
+                                                                       ▼
+                                      range ──► decoder (SystemVerilog) ─► code[5:0], valid
+```
+
+A positive input steers more of the transconductor's current into ring A and
+less into ring B. Each clock, a latch on every tap compares tap k with tap k+1
+of the same ring, and the decoder turns the 15 decisions of each ring into a
+phase of 0 to 29 stage delays. The code is the difference of the two rings'
+phase increments, D = ΔφA − ΔφB, in two's complement.
+
+## Key parameters
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Technology | | IHP SG13G2, lv MOS | | |
+| Supply | 1.08 | 1.20 | 1.32 | V |
+| Temperature | −40 | 27 | 105 | °C |
+| Input, differential | −200 | | +200 | mV |
+| Input common mode | | 0.80 | | V |
+| Reference current | | 10 | | µA |
+| Sample rate, fast range | | 200 | | MS/s |
+| Sample rate, low-power range | | 25 | | MS/s |
+| Code | −32 | | +31 | LSB |
+
+## Results
+
+RESULTS_TABLE
+
+## Signal interface
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| vdd, vss | supply | | 1.08 V to 1.32 V, shared with the switching logic |
+| vinp, vinn | input | analog | 0.80 V common mode, ±200 mV differential full scale |
+| iref | input | analog | 10 µA into the pin |
+| range | input | digital | 1 selects the fast range, 0 the low-power range |
+| clk | input | digital | sample clock, 200 MHz or 25 MHz |
+| rst_n | input | digital | decoder reset, active low |
+| code[5:0] | output | digital | D = ΔφA − ΔφB, one per clock, three clocks after the sample |
+| valid | output | digital | low after reset and for 8 clocks after a range change |
+
+| Block | File | Subcircuit ports |
+|---|---|---|
+| bias | circuit/bias.sp | vdd vss iref range vtail_fast vtail_low sel_fast sel_low |
+| transconductor | circuit/transconductor.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast rail_a rail_b |
+| ring | circuit/ring.sp | rail vss sel_low t0 … t14 |
+| core | circuit/core.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast sel_low ta0 … ta14 tb0 … tb14 |
+| strongarm | circuit/strongarm.sp | vdd vss clk inp inn q qb |
+| sampler | circuit/sampler.sp | vdd vss clk ta0 … ta14 tb0 … tb14 sa0 … sa14 sb0 … sb14 |
+| isophase | circuit/isophase.sp | vdd vss vinp vinn iref range clk sa0 … sa14 sb0 … sb14 |
+| decoder | rtl/decoder.sv | clk rst_n range sa[14:0] sb[14:0] code[5:0] valid |
+
+## Usage
+
+`make` builds the decoder for co-simulation, prints the sizing table from
+`python3 -m isophase.sizing` and runs the conversion bench at the typical corner.
+`make sim BENCH=tuning CORNER=slow_cold` runs one bench at one corner.
+
+`make test` runs the Python tests and then `signoff run` on every configuration
+in signoff/, and prints signoff/pending. This is the command that CI runs
+through `.ci/run`.
+
+The project needs these tools on the path: ngspice 45 with the kit's OSDI
+models, Icarus Verilog 13 with its ngspice bridge (ivlng), the PDK under
+$PDK_ROOT, Python 3.11 with numpy, scipy and matplotlib, and the sign-off
+command `signoff`. signoff judges every row of the specification on the
+benches in bench/. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One SPICE subcircuit per block, with the reason for each size beside the device |
+| bench/ | Plain ngspice testbenches, one per group of rows |
+| rtl/ | The decoder and its co-simulation wrapper |
+| isophase/ | The sizing script and the measurements that the benches call |
+| signoff/ | The sign-off configuration, the locked limits and the open items |
+| tests/ | Python tests, planted faults in tests/faults/ |
+| doc/ | The design review and the design notes |
