@@ -29,7 +29,7 @@ sim: rtl
 	signoff sim signoff/isophase.toml $(BENCH) --corner $(CORNER)
 
 # tests and sign-off
-test: rtl pytest signoff pending
+test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
@@ -38,7 +38,9 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -6,6 +6,9 @@
 * supply stepped +-30 mV
 Vdd vdds 0 PWL(0 {vdd} 400n {vdd} 401n {vdd+0.03} 650n {vdd+0.03} 651n {vdd-0.03} 900n {vdd-0.03} 901n {vdd})
 Rdd vdds vdd 1
+* Without a pad decoupling capacitor ngspice stopped on a too small time step
+* at the start of some fast_hot samples.
+Xdecouple vdd 0 cap_cmim w=115u l=115u
 
 * reference
 Iref vdd iref 10u

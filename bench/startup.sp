@@ -19,9 +19,11 @@ Rp cm vinp 1k
 Rn cm vinn 1k
 
 * range and clock
+* The clock starts 100 ns after the ramp. With its first edge at the end of the
+* ramp, ngspice stopped on a too small time step at fast_hot.
 Vrange rangeo 0 PWL(0 0 100n {range_level})
 Rrange rangeo range 100
-Vclk clko 0 PULSE(0 {vdd} 100n 50p 50p {clock_period/2-50p} {clock_period})
+Vclk clko 0 PULSE(0 {vdd} 200n 50p 50p {clock_period/2-50p} {clock_period})
 Rclk clko clk 50
 
 Xdut vdd 0 vinp vinn iref range clk

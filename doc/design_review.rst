@@ -25,7 +25,7 @@ Plan findings
        reaches only about 56% current modulation once body effect is
        counted, so the one-sided swing falls below 20 MHz.
      - The pair was widened to 96 um/1 um and R_D cut to 1.6 kOhm, so the
-       modulation at 200 mV is 80% to 87% over the corners. The sizing
+       modulation at 200 mV is 74% to 80% over the corners. The sizing
        script prints it per corner.
      - Sizing script (modulation table), tuning bench rows fast_swing at
        every corner.
@@ -46,7 +46,8 @@ Plan findings
      - The tail gate lines never move. An NMOS switch in series with each
        fast tail, driven by sel_fast, turns the fast slice off.
      - Settling bench, both directions, printing the swing of vtail_fast
-       after the toggles.
+       after the toggles. The line still moves by 106 mV at typical,
+       because the opened tails fall into triode (see the design notes).
    * - R4
      - serious
      - Fast to low power, +100 mV. The difference steps about 7 to 1, and
@@ -73,8 +74,9 @@ Plan findings
      - Each ring is timed between same-direction crossings two taps apart,
        stamped at the middle of the interval.
      - Unit tests of the estimator on a synthetic ring with rise delay 1.1
-       and 0.91 times the fall delay. The held-range stability run is not
-       made yet.
+       and 0.91 times the fall delay. Clock kickback still moved single
+       estimates by 1.6%, so the settling bench averages the estimate over
+       whole clock periods. The held-range stability run is not made yet.
    * - R7
      - serious
      - Kv curves taken from the core alone miss the latch input load and
@@ -89,7 +91,9 @@ Plan findings
      - Rejection holds the sampler clock and runs all its states in one
        transient. No fault aims at the rejection rows. Every bench's
        measured time is in its minutes setting.
-     - Timed signoff sim runs, and the wall time of CI from its log.
+     - Timed signoff sim runs, and the wall time of a whole sign-off run:
+       73 minutes for the rows and about 12 more for the fault, on 8 cores.
+       That is above the 45-minute aim.
    * - R9
      - minor
      - slow_cold, +200 mV, supply 1.05 V. The input device on the high pin
@@ -141,12 +145,22 @@ Second review
        Johnson code then has three boundaries and the decoded phase is
        wrong while valid is high. A clean power-up in simulation never
        visits that state.
-     - Open.
-     - A start-up case that begins with edges at taps 0, 5 and 10.
+     - Open. The case holds: a ring alone at 140 uA, started with edges at
+       taps 0, 5 and 10, still ran with three edges after 1 us (72.8 MHz
+       tap crossings, three times the one-edge rate). It is listed as open.
+     - A start-up case that begins with edges at taps 0, 5 and 10, run once
+       on the ring alone at typical.
    * - S2
      - serious
      - With the sampler clock stopped, the rejection bench cannot show a ring
        locked to the clock by kickback, which turns a supply step into a
        frequency difference.
-     - Open.
-     - A rejection run with the clock at 200 MHz and one ring near 40 MHz.
+     - Open. A rejection run with the clock at 200 MHz and the input at
+       -66 mV (ring A at 43.3 MHz, ring B at 63.8 MHz, no mismatch, typical)
+       gave 42.2 dB, and the same run with the clock held gave 42.3 dB, so
+       no locking shows at that point. The low figure at that input comes
+       from the two rings' own supply sensitivities at unequal currents
+       (2.4 and 4.8 MHz/V). A run with a ring at exactly 40 MHz is not made
+       yet.
+     - The two runs above, once, outside CI. The rejection rows themselves
+       are at zero input with the clock held.

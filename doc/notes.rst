@@ -33,15 +33,21 @@ With I_T R_D near 0.15 V (2.7 kOhm and 3.3 kOhm tried) and a 24 um/1 um pair,
 the ring current moved only +-62% at typical and +-50% at fast_hot for
 +-200 mV, and the one-sided swing was 15 to 19 MHz. Hot devices need more
 gate drive for the same current split. A 96 um/1 um pair near weak inversion
-and R_D of 1.6 kOhm give +-86% at typical, +-87% at slow_cold and +-80% at
-fast_hot.
+and R_D of 1.6 kOhm give +-79% at typical, +-80% at slow_cold and +-74% at
+fast_hot, and the tuning bench measured a 23.9 MHz swing at typical.
 
-Cascoded bias mirror without headroom
--------------------------------------
+Supply pull through the bias
+----------------------------
 
-A stacked-diode cascode on the PMOS copy mirror needs about 0.65 V from vdd,
-which leaves less than the 0.45 V tail gate voltage at a 1.05 V supply. The
-bias uses single 4 um long-channel mirrors instead.
+A stacked-diode cascode on a PMOS copy mirror needs about 0.65 V from vdd,
+which leaves less than the 0.45 V tail gate voltage at a 1.05 V supply, so
+the first bias used a plain 4 um PMOS copy mirror for the fast tail line. Its
+NMOS copy device had its drain on the PMOS diode, which follows vdd, and the
+ring current moved about 20%/V with the supply. The rejection bench measured
+K_VP of 9.9 MHz/V per ring against a budget of 3 MHz/V. Both tail lines now
+come straight from the reference diode, each through its own 10 kOhm rppd
+filter, and K_VP fell to 3.7 MHz/V. The corner spread of the ring current
+fell from 1.2 to 1.08 times at the same time.
 
 Operating point of the ring
 ---------------------------
@@ -59,3 +65,48 @@ needed about 1.7 times the Newton iterations of a run with the clock held,
 and a relative tolerance of 1e-4 needed about 1.4 times those of 1e-3. The
 rejection and tuning benches hold the clock, and every bench runs with
 method=gear and reltol=1e-3.
+
+Low-power range at fast_hot
+---------------------------
+
+The low-power ring runs with a rail of 0.35 V to 0.52 V, close to threshold,
+and its frequency at a fixed current spreads 1.51 times between slow_cold and
+fast_hot. With +-88% current modulation the sizing script put the top
+frequency at 14.3 MHz at fast_hot and the bottom at 0.5 MHz at slow_cold. The
+low-power slice was degenerated to 9.4 kOhm (+-68%) and the stage load raised
+to 20 um x 20 um. The script now gives 1.56 MHz to 11.7 MHz, so the top still
+misses 10.6 MHz at fast_hot and the decoder's increment reaches 14 per clock
+there. A lower spread needs the low-power ring at a higher current density.
+
+Tail line kick at a range change
+--------------------------------
+
+When the fast tail switches open, the 72 um/4 um tails fall into triode and
+their gate charge pulls vtail_fast down. The settling bench measured a 106 mV
+swing of the line at typical, which recovers through the 10 kOhm filter and
+the diode's 4.6 kOhm. Both range changes still settle within 200 ns at
+typical (166 ns and 170 ns), but the tail gate line is not as still as the
+plan assumed.
+
+Estimator jitter from the sampling clock
+----------------------------------------
+
+With the clock at 200 MHz, each two-tap frequency estimate jittered by
++-0.5 MHz on a 30.9 MHz difference, so the difference never stayed in its 1%
+band and the settling bench reported no figure. Kickback moves the crossings
+at the clock rate. The settling measurement now takes a running mean of the
+estimate over 20 ns (four clocks) in the fast range and 40 ns (one clock) in
+the low-power range, which moves a settling time by at most half the window.
+
+Time step too small at fast_hot
+-------------------------------
+
+Two of the ten fast_hot rejection samples stopped 0.16 ns into the transient,
+and the fast_hot start-up run stopped 10 ns after the supply ramp, each with a
+time step too small at the supply node. The supply node sees only the 1 Ohm
+source resistance, and the latches' crowbar currents switch on it. A 20 pF
+cap_cmim on the supply pin, standing for the pad decoupling, cleared the
+rejection case, and starting the start-up clock 100 ns after the ramp
+cleared the start-up case, each in a short rerun of the failing deck. Whole
+reruns of both benches at all three corners then finished, and the start-up
+row measured 926 ns at fast_hot, where ring B took longest to settle.
