@@ -92,7 +92,7 @@ Plan findings
        transient. No fault aims at the rejection rows. Every bench's
        measured time is in its minutes setting.
      - Timed signoff sim runs, and the wall time of a whole sign-off run:
-       73 minutes for the rows and about 12 more for the fault, on 8 cores.
+       73 minutes for the rows and 16 more for the fault, on 8 cores.
        That is above the 45-minute aim.
    * - R9
      - minor

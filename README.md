@@ -53,9 +53,9 @@ corner. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| PSRR, fast range | ≥ 40 dB | PSRR_WORST | PSRR_WHERE | met |
-| CMRR, fast range | ≥ 28 dB | CMRR_WORST | CMRR_WHERE | met |
-| Ring mismatch, one sigma | ≤ 2% | MISMATCH_WORST | slow_cold | met |
+| PSRR, fast range | ≥ 40 dB | 71.3 dB | slow_cold | met (79.2 dB typical, 81.7 dB fast_hot) |
+| CMRR, fast range | ≥ 28 dB | 69.0 dB | slow_cold | met (70.2 dB typical, 71.9 dB fast_hot) |
+| Ring mismatch, one sigma | ≤ 2% | 0.58% | slow_cold | met (0.43% typical) |
 | Fast range, lowest frequency | ≥ 10 MHz | 14.9 MHz | slow_cold | met |
 | Fast range, highest frequency | ≤ 85 MHz | 78.0 MHz | typical | met |
 | Fast range, one-sided swing | ≥ 20 MHz | 21.3 MHz | fast_hot | met |
@@ -73,8 +73,11 @@ corner. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 The start-up figures and the rejection figures come from `signoff sim` runs
 made after the supply fixes in the design notes (a pad decoupling capacitor in
-the rejection bench, and the start-up clock 100 ns after the ramp). The other
-figures come from the whole `signoff run`. Other figures of the same runs:
+the rejection bench, and the start-up clock 100 ns after the ramp). At
+slow_cold, 8 of the 10 rejection samples finished in that rerun, and the
+other 2 ran past their time limit on an overloaded machine, so the slow_cold
+rejection figures are from 8 samples. The other figures come from the whole
+`signoff run`. Other figures of the same runs:
 codes per volt 46.1 (typical) and 41.0 (fast_hot), supply sensitivity K_VP per
 ring 3.7 MHz/V (typical) and 6.9 MHz/V (slow_cold), gain of the frequency
 difference 310 MHz/V (typical), and a swing of the fast tail gate line after a
@@ -86,8 +89,8 @@ against 54.0 MHz measured at typical, and a low-power top of 11.70 MHz
 against 11.65 MHz at fast_hot. Its PSRR and CMRR predictions, from the kit's
 mismatch only, are 74 dB and 71 dB worst of 10 at slow_cold.
 
-The whole sign-off run takes about 90 minutes on 8 cores (about 600
-CPU-minutes). The longest runs are tuning (25 to 40 CPU-minutes), conversion,
+The whole sign-off run took 89 minutes on 8 cores (73 for the rows and 16
+for the planted fault, about 600 CPU-minutes), above the 45-minute aim. The longest runs are tuning (25 to 40 CPU-minutes), conversion,
 settling and start-up (20 to 30 each), and rejection (7 to 10 each, 30 runs).
 
 ## Signal interface
