@@ -145,7 +145,7 @@ Second review
        Johnson code then has three boundaries and the decoded phase is
        wrong while valid is high. A clean power-up in simulation never
        visits that state.
-     - Open. The case holds: a ring alone at 140 uA, started with edges at
+     - Open. The case holds: a schematic ring alone at 140 uA, started with edges at
        taps 0, 5 and 10, still ran with three edges after 1 us (72.8 MHz
        tap crossings, three times the one-edge rate). It is listed as open.
      - A start-up case that begins with edges at taps 0, 5 and 10, run once
@@ -157,7 +157,7 @@ Second review
        frequency difference.
      - Open. A rejection run with the clock at 200 MHz and the input at
        -66 mV (ring A at 43.3 MHz, ring B at 63.8 MHz, no mismatch, typical)
-       gave 42.2 dB, and the same run with the clock held gave 42.3 dB, so
+       gave 42.2 dB on the schematic, and the same run with the clock held gave 42.3 dB, so
        no locking shows at that point. The low figure at that input comes
        from the two rings' own supply sensitivities at unequal currents
        (2.4 and 4.8 MHz/V). A run with a ring at exactly 40 MHz is not made
