@@ -2,7 +2,6 @@
 
 .include ../circuit/isophase.sp
 .include loads.sp
-.include decoder_cosim.sp
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -10,8 +9,9 @@ Iref vdd iref 10u
 Rref vdd iref 10meg
 
 * input levels through 1 kOhm
+* Each level lasts 60 clocks, the 20 that the post skips and 40 that it averages.
 Vcm cm 0 0.8
-Vhalf half 0 PWL(0 -0.075 500n -0.075 501n -0.02 800n -0.02 801n -0.005 1100n -0.005 1101n 0.005 1400n 0.005 1401n 0.02 1700n 0.02 1701n 0.075 2000n 0.075)
+Vhalf half 0 PWL(0 -0.075 300n -0.075 301n -0.02 600n -0.02 601n -0.005 900n -0.005 901n 0.005 1200n 0.005 1201n 0.02 1500n 0.02 1501n 0.075 1800n 0.075)
 Ep sigp cm half 0 1
 En sign cm half 0 -1
 Rp sigp vinp 1k
@@ -34,28 +34,17 @@ Xload 0
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 decoder_loads
 
-Xdecoder clk rst_n range
-+ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14
-+ code0 code1 code2 code3 code4 code5 valid decoder_cosim
-
 .ic v(xdut.ta0)=0 v(xdut.tb0)=0
-.save v(clk) v(sigp) v(sign) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(clk) v(rst_n) v(range) v(sigp) v(sign)
+.save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 2000n
+tran 50p 1800n
 let vdiff = v(sigp) - v(sign)
 let clk = v(clk)
-let valid = v(valid)
-let code0 = v(code0)
-let code1 = v(code1)
-let code2 = v(code2)
-let code3 = v(code3)
-let code4 = v(code4)
-let code5 = v(code5)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt clk vdiff valid code0 code1 code2 code3 code4 code5
-rusage totaltime
+wrdata convert.txt clk rst_n range vdiff sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14
+rusage totalcputime
 .endc
 .end

@@ -14,7 +14,7 @@ Rp cm vinp 1k
 Rn cm vinn 1k
 
 * fast range, then low power
-Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0)
+Vrange rangeo 0 PWL(0 {vdd} 223n {vdd} 223.05n 0)
 Rrange rangeo range 100
 
 * clock follows the range, 200 MHz or 25 MHz
@@ -34,14 +34,23 @@ Xload 0
 .save i(vdd) v(vdd)
 
 .control
-tran 50p 2.6u
-* average over whole clock periods
-meas tran fast_amps avg i(vdd) from=220n to=620n
-meas tran low_power_amps avg i(vdd) from=1.4u to=2.6u
-meas tran volts avg v(vdd) from=220n to=620n
+tran 50p 720n
+
+* average over whole clock periods, 20 fast and 6 low-power ones
+meas tran fast_amps avg i(vdd) from=120n to=220n
+meas tran low_power_amps avg i(vdd) from=480n to=720n
+meas tran volts avg v(vdd) from=120n to=220n
 let fast_mw = -fast_amps * volts * 1000
 let low_power_mw = -low_power_amps * volts * 1000
-print fast_mw low_power_mw
-rusage totaltime
+
+* drift from the first half of each window to the second
+meas tran fast_early avg i(vdd) from=120n to=170n
+meas tran fast_late avg i(vdd) from=170n to=220n
+meas tran low_power_early avg i(vdd) from=480n to=600n
+meas tran low_power_late avg i(vdd) from=600n to=720n
+let fast_drift_pct = 100 * (fast_late - fast_early) / fast_amps
+let low_power_drift_pct = 100 * (low_power_late - low_power_early) / low_power_amps
+print fast_mw low_power_mw fast_drift_pct low_power_drift_pct
+rusage totalcputime
 .endc
 .end

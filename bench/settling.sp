@@ -2,7 +2,6 @@
 
 .include ../circuit/isophase.sp
 .include loads.sp
-.include decoder_cosim.sp
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -19,7 +18,9 @@ Rn sign vinn 1k
 
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
-Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0 2623n 0 2623.05n {vdd})
+* The low-power segment keeps its 2 us, because after 1.3 us the change back to the
+* fast range settled in 155 ns instead of 170 ns at typical.
+Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 2303n 0 2303.05n {vdd})
 Rrange rangeo range 100
 
 * clock follows the range, 200 MHz or 25 MHz
@@ -39,29 +40,18 @@ Xload 0
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 decoder_loads
 
-Xdecoder clk rst_n range
-+ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14
-+ code0 code1 code2 code3 code4 code5 valid decoder_cosim
-
 .ic v(xdut.ta0)=0 v(xdut.tb0)=0
-.save v(range) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.vtail_fast) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
+.save v(range) v(clk) v(rst_n) v(xdut.vtail_fast) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
+.save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 3.3u
-meas tran vtail_min min v(xdut.vtail_fast) from=600n
-meas tran vtail_max max v(xdut.vtail_fast) from=600n
+tran 50p 3.0u
+meas tran vtail_min min v(xdut.vtail_fast) from=280n
+meas tran vtail_max max v(xdut.vtail_fast) from=280n
 let vtail_fast_swing_mv = (vtail_max - vtail_min) * 1000
 print vtail_fast_swing_mv
 let range = v(range)
 let clk = v(clk)
-let valid = v(valid)
-let code0 = v(code0)
-let code1 = v(code1)
-let code2 = v(code2)
-let code3 = v(code3)
-let code4 = v(code4)
-let code5 = v(code5)
 let ta0 = v(xdut.ta0)
 let ta1 = v(xdut.ta1)
 let ta2 = v(xdut.ta2)
@@ -94,7 +84,7 @@ let tb13 = v(xdut.tb13)
 let tb14 = v(xdut.tb14)
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt range clk valid code0 code1 code2 code3 code4 code5 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
-rusage totaltime
+wrdata settling.txt range clk rst_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
+rusage totalcputime
 .endc
 .end

@@ -164,3 +164,80 @@ Second review
        yet.
      - The two runs above, once, outside CI. The rejection rows themselves
        are at zero input with the clock held.
+
+Sign-off cost review
+--------------------
+
+The plan to cut the cost of sign-off was read against the landed benches,
+looking for a way in which a cut could pass a row falsely or still fail to
+land. Each case below holds its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - K1
+     - serious
+     - A latch load with its clock pins on an ideal source loses the supply
+       dependence of the held clock line, and shifts K_VP. A comparison on
+       PSRR and CMRR cannot show it, since both sit far above the bench's
+       floor.
+     - bench/latch_load.sp holds the sampler's own clock buffer, so the
+       held lines sit at the circuit's vdd through the same drivers, and
+       each latch keeps its tail, input pair, kickback dummies and drain
+       clears with the sizes of circuit/strongarm.sp.
+     - tests/test_decks.py compares the devices with circuit/strongarm.sp
+       and circuit/sampler.sp. ``make fixture-check`` runs rejection (two
+       seeds) and tuning (both ranges) with the latch load and with the
+       whole held sampler at the three corners and compares each ring's
+       frequency, K_VP, K_CM and the gain.
+   * - K2
+     - serious
+     - Latch decisions decoded after the run with another threshold or
+       instant than the co-simulated decoder misread bit 0 and move a phase
+       by up to 29 states. Mean codes hide it.
+     - The replay digitises each saved column as the co-simulation's bridge
+       does (0.6 V, first saved point past the threshold, 10 ps) and runs
+       the same rtl/decoder.sv in Icarus.
+     - ``make decoding-check`` runs convert and settling with the decoder
+       co-simulated and requires the replayed code and valid streams of the
+       same run to be equal, clock for clock.
+   * - K3
+     - serious
+     - A trimmed window still holds part of a disturbance (the tail gate
+       line recovers in about 70 ns), so a figure is judged against a
+       biased final value.
+     - Every plateau and final window is measured in two halves. A
+       rejection plateau whose frequency difference moves by more than a
+       tenth of the band its row is judged by fails, and so does a tuning
+       plateau or a start-up final window whose ring moves by more than
+       0.1%. The rejection floor is the largest such drift, and a shift
+       below three times the floor is printed as the rejection that three
+       times the floor would give.
+     - tests/test_post.py (drifting tuning plateau, drifting rejection
+       plateau, start-up ring still settling, shift below the floor), and
+       the drift notes of every run's post.log.
+   * - K4
+     - serious
+     - An estimator that pools tap-to-tap intervals reads a ring with three
+       circulating edges as a normal ring, and three tuning levels assume
+       monotonic curves.
+     - Each stage is timed over its own whole periods, and a run whose
+       stages switch out of order fails. The tuning bench prints whether
+       both curves are monotonic.
+     - tests/test_measure.py (three-edge ring and a window shorter than a
+       period, both must fail). ``make kv-sweep`` runs nine levels in each
+       range at the three corners.
+   * - K5
+     - serious
+     - Time limits set from typical runs fail rows at slow_cold, where a run
+       costs up to twice as much, and one late long run sets the wall time.
+     - Each bench's time limit is about twice its slowest run at slow_cold
+       with the cores shared. The longest runs (settling, start-up) were
+       cut first, and the planted fault runs the power bench, the shortest.
+     - The CPU table that ``.ci/run`` prints at its end, and its wall time.

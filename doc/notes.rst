@@ -110,3 +110,48 @@ rejection case, and starting the start-up clock 100 ns after the ramp
 cleared the start-up case, each in a short rerun of the failing deck. Whole
 reruns of both benches at all three corners then finished, and the start-up
 row measured 926 ns at fast_hot, where ring B took longest to settle.
+
+Start-up time read from kickback
+--------------------------------
+
+The start-up row read 926 ns at fast_hot. A rerun of the start-up bench at
+fast_hot, with all 15 taps of each ring written, read 1006 ns for ring A in
+the fast range and found ring B never within 1%, although the mean of the
+estimates over 50 ns bins is within 1% from about 430 ns (the supply reaches
+90% at 90 ns). Each two-stage estimate moves by more than 1% as the latches'
+kickback shifts the tap crossings at the clock rate, and a single estimate
+outside the band set the start-up time. The start-up measurement now takes
+the same 40 ns running mean as the settling measurement, which spans eight
+fast clocks or one low-power clock. The same waveforms then give 345 ns in
+the fast range and 491 ns in the low-power range.
+
+Slow settling after a range change in the tuning bench
+------------------------------------------------------
+
+Once every plateau was checked for drift, the first low-power plateau of the
+tuning bench failed at typical: ring A moved 0.29% between the two halves of
+its window. After the change to low power the slower ring settles with a time
+constant of about 100 ns (2.26 MHz, 2.370 MHz, 2.385 MHz and 2.388 MHz at
+100 ns, 300 ns, 500 ns and 700 ns), while a step of the input within the
+low-power range settles in under 200 ns. The bench now begins each range at
+zero input, whose plateau is the shortest to measure, and waits 800 ns there
+after the range change and 550 ns after the start.
+
+Common-mode steps and the tail gate line
+----------------------------------------
+
+A common-mode step moves both rings through the tail gate line, which settles
+through its 10 kOhm filter with a time constant near 70 ns. The frequency
+difference settles within 60 ns, but each ring's own frequency takes about
+300 ns to come within 1% of the step. K_CM therefore depends on the window:
+10.3 MHz/V at 60 ns after the step, 9.4 MHz/V at 100 ns and 8.8 MHz/V at
+120 ns to 250 ns (typical, rejection bench with the latch load). The rejection
+rows judge the difference, so the plateaus wait 100 ns and measure over 80 ns,
+and K_CM is printed as read there.
+
+Empty time reports
+------------------
+
+Every deck ended with ``rusage totaltime``, which prints nothing in
+ngspice 45, so no log held a run's time. The decks now end with
+``rusage totalcputime``, which prints the elapsed time of the run.

@@ -70,13 +70,61 @@ def group_levels(levels, tolerance):
     return groups
 
 
-def frequency(time, first, second, start, stop, what):
-    """Ring frequency over whole periods from the rising crossings of first - second"""
-    edges = crossings(time, first - second, 1, hysteresis=TAP_HYSTERESIS)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 3:
-        raise MeasureError(f"{what}: {len(edges)} rising crossings from {start * 1e9:.1f} ns to {stop * 1e9:.1f} ns, fewer than 3")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def window_rows(time, start, stop):
+    """Slice of the rows from start to stop, one row wider each side for the crossings at its edges"""
+    first = max(int(np.searchsorted(time, start)) - 1, 0)
+    last = min(int(np.searchsorted(time, stop, side="right")) + 1, len(time))
+    return slice(first, last)
+
+
+def stage_crossings(time, taps, start, stop, what):
+    """Crossings of every stage's output with its input from start to stop
+
+    Returns one series for each stage and direction, and the stage of every crossing in time order.
+    """
+    if len(taps) != STAGES:
+        raise MeasureError(f"{what}: {len(taps)} taps, and the measurement needs all {STAGES} of the ring")
+    rows = window_rows(time, start, stop)
+    time = time[rows]
+    series, stages = [], []
+    for stage in range(STAGES):
+        across = taps[stage][rows] - taps[(stage + 1) % STAGES][rows]
+        for direction in (1, -1):
+            found = crossings(time, across, direction, hysteresis=TAP_HYSTERESIS)
+            series.append(found[(found >= start) & (found <= stop)])
+            stages.append(np.full(len(series[-1]), stage))
+    moments = np.concatenate(series)
+    order = np.argsort(moments, kind="stable")
+    return series, np.concatenate(stages)[order]
+
+
+def ring_frequency(time, taps, start, stop, what):
+    """Ring frequency from the crossings of every stage over its own whole periods
+
+    A ring with one edge switches its stages in order. A ring that carries three edges switches them in
+    another order, and would read three times too fast, so it fails here.
+    """
+    series, order = stage_crossings(time, taps, start, stop, what)
+    whole = [found for found in series if len(found) >= 2]
+    if not whole:
+        raise MeasureError(f"{what}: no stage crosses twice in one direction from {start * 1e9:.1f} ns to "
+                           f"{stop * 1e9:.1f} ns, so the window holds no whole period")
+    steps = np.diff(order) % STAGES
+    wrong = int(np.count_nonzero(steps != 1))
+    if wrong:
+        raise MeasureError(f"{what}: {wrong} of {len(steps)} stage crossings do not follow the previous stage, "
+                           "so the ring does not carry exactly one edge")
+    periods = sum(len(found) - 1 for found in whole)
+    span = sum(found[-1] - found[0] for found in whole)
+    return periods / span
+
+
+def ring_drift(time, taps, start, stop, what):
+    """Frequencies of the two halves of a window, each over whole periods"""
+    middle = (start + stop) / 2
+    first = ring_frequency(time, taps, start, middle, f"{what}, first half")
+    second = ring_frequency(time, taps, middle, stop, f"{what}, second half")
+    return first, second
 
 
 def ring_estimate(time, taps):

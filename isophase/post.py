@@ -9,17 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
-from isophase.measure import (band_exit, clock_samples, difference, ending_by, frequency, group_levels, plateaus,
-                              ring_estimate, running_mean, sampled_codes, settling_time)
-from isophase.waves import MeasureError, crossings, logic, logic_at, read
+from isophase.measure import (STAGES, band_exit, clock_samples, difference, ending_by, group_levels, plateaus, ring_drift,
+                              ring_estimate, ring_frequency, running_mean, settling_time)
+from isophase.replay import DECODER_INPUTS, decode
+from isophase.waves import MeasureError, crossings, logic, read
 
 TOLERANCE = 0.5e-3
 MHZ = 1e-6
 NS = 1e9
 REJECTION_CAP = 200.0
 FEWEST_SAMPLES = 32
-CODE_BITS = [f"code{bit}" for bit in range(6)]
-TAPS = [f"t{ring}{tap}" for ring in "ab" for tap in range(4)]
+TAPS = [f"t{ring}{tap}" for ring in "ab" for tap in range(STAGES)]
 
 
 def note(text):
@@ -47,7 +47,7 @@ def level_name(volts):
 
 
 def ring_taps(waves, ring):
-    """Taps t0 to t3 of a ring, and any further taps the bench wrote, in order"""
+    """Taps of a ring from t0 up to the first one the bench did not write, in order"""
     taps = []
     while f"t{ring}{len(taps)}" in waves.columns:
         taps.append(waves[f"t{ring}{len(taps)}"])
@@ -56,16 +56,24 @@ def ring_taps(waves, ring):
 
 def ring_frequencies(waves, start, stop, what):
     time = waves.time
-    first = frequency(time, waves["ta0"], waves["ta1"], start, stop, f"ring A, {what}")
-    second = frequency(time, waves["tb0"], waves["tb1"], start, stop, f"ring B, {what}")
+    first = ring_frequency(time, ring_taps(waves, "a"), start, stop, f"ring A, {what}")
+    second = ring_frequency(time, ring_taps(waves, "b"), start, stop, f"ring B, {what}")
     return first, second
+
+
+def ring_halves(waves, start, stop, what):
+    """Frequencies of both rings over each half of a window, as ((A, B), (A, B))"""
+    time = waves.time
+    first = ring_drift(time, ring_taps(waves, "a"), start, stop, f"ring A, {what}")
+    second = ring_drift(time, ring_taps(waves, "b"), start, stop, f"ring B, {what}")
+    return (first[0], second[0]), (first[1], second[1])
 
 
 # tuning
 
 def tuning(args):
     vdd = supply(args)
-    waves = load(args, "tuning.txt", ["range", "vdiff", "ta0", "ta1", "tb0", "tb1"])
+    waves = load(args, "tuning.txt", ["range", "vdiff", *TAPS])
     conditions = {"range": (logic(waves["range"], vdd).astype(float), 0.5), "vdiff": (waves["vdiff"], TOLERANCE)}
     settle_low_power = args.settle if args.settle_low_power is None else args.settle_low_power
     found = plateaus(waves.time, conditions, min(args.settle, settle_low_power))
@@ -76,10 +84,29 @@ def tuning(args):
     for number, plateau in enumerate(found, 1):
         name = "fast" if plateau.levels["range"] > 0.5 else "low_power"
         settle = args.settle if name == "fast" else settle_low_power
+
+        # the rings settle slowest at the start of the run and after a range change
+        if number == 1 and args.settle_start is not None:
+            settle = args.settle_start
+        elif number > 1 and plateau.levels["range"] != found[number - 2].levels["range"] and args.settle_change is not None:
+            settle = args.settle_change
+        if plateau.stop - plateau.start <= settle:
+            raise MeasureError(f"plateau {number} lasts {(plateau.stop - plateau.start) * NS:.1f} ns, not longer than its "
+                               f"settling time of {settle * NS:g} ns")
         vdiff = plateau.levels["vdiff"]
-        first, second = ring_frequencies(waves, plateau.start + settle, plateau.stop, f"plateau {number}")
+        start = plateau.start + settle
+        first, second = ring_frequencies(waves, start, plateau.stop, f"plateau {number}")
+        early, late = ring_halves(waves, start, plateau.stop, f"plateau {number}")
+        drifts = [(late[ring] - early[ring]) / frequency for ring, frequency in enumerate((first, second))]
         measured[name].append((vdiff, first, second))
-        note(f"plateau {number}: {name} range, vdiff {vdiff:+.4f} V, ring A {first * MHZ:.4f} MHz, ring B {second * MHZ:.4f} MHz")
+        note(f"plateau {number}: {name} range, vdiff {vdiff:+.4f} V, ring A {first * MHZ:.4f} MHz, ring B {second * MHZ:.4f} MHz, "
+             f"drift {drifts[0]:+.2e} and {drifts[1]:+.2e} from the first half to the second")
+
+        # hold each ring's drift to a tenth of a 1% band
+        worst = max(drifts, key=abs)
+        if abs(worst) > args.drift:
+            raise MeasureError(f"plateau {number}: a ring's frequency drifts {worst:+.2e} of itself within its window, "
+                               f"more than {args.drift:g}, so the plateau is too short to measure")
 
     figures = []
     for name, rows in measured.items():
@@ -89,8 +116,8 @@ def tuning(args):
 
 def tuning_range(name, rows, full_scale):
     groups = group_levels([row[0] for row in rows], TOLERANCE)
-    if len(groups) < 5:
-        raise MeasureError(f"the {name} range has {len(groups)} vdiff levels, fewer than 5")
+    if len(groups) < 3:
+        raise MeasureError(f"the {name} range has {len(groups)} vdiff levels, fewer than 3")
 
     # average plateaus at one level
     curve = []
@@ -115,6 +142,11 @@ def tuning_range(name, rows, full_scale):
     figures.append((f"{name}_min_mhz", min(every) * MHZ))
     figures.append((f"{name}_max_mhz", max(every) * MHZ))
     figures.append((f"{name}_swing_mhz", min(swings) * MHZ))
+
+    # ring A rises and ring B falls with the input
+    rising = all(np.diff([first for _, first, _ in curve]) > 0)
+    falling = all(np.diff([second for _, _, second in curve]) < 0)
+    figures.append((f"{name}_monotonic", int(rising and falling)))
     return figures
 
 
@@ -136,6 +168,7 @@ class State:
     levels: dict
     first: float
     second: float
+    drift: float
 
     @property
     def difference(self):
@@ -163,8 +196,18 @@ def rejection_db(change, gain, shift, what):
     return value
 
 
+def resolved_rejection(change, gain, shift, floor, what):
+    """Rejection of a shift, or the bound that three times the floor gives where the shift is not resolved"""
+    if abs(shift) >= 3 * floor:
+        return rejection_db(change, gain, shift, what)
+    bound = rejection_db(change, gain, 3 * floor, what)
+    note(f"{what}: the shift of {abs(shift) / 1e3:.3f} kHz is below three times the floor of {floor / 1e3:.3f} kHz, "
+         f"so the figure is the bound {bound:.1f} dB, and the rejection is above it")
+    return bound
+
+
 def rejection(args):
-    waves = load(args, "rejection.txt", ["vdd", "vcm", "vdiff", "ta0", "ta1", "tb0", "tb1"])
+    waves = load(args, "rejection.txt", ["vdd", "vcm", "vdiff", *TAPS])
     conditions = {name: (waves[name], TOLERANCE) for name in ("vdd", "vcm", "vdiff")}
     found = plateaus(waves.time, conditions, args.settle)
     if not found:
@@ -183,25 +226,43 @@ def rejection(args):
         kind = step_kind(plateau, found[0], changed[0]) if changed else "nominal"
         if kind in states:
             raise MeasureError(f"plateaus {states[kind].number} and {number} are both the {STATES[kind]} plateau")
-        first, second = ring_frequencies(waves, plateau.start + args.settle, plateau.stop, f"plateau {number}")
-        states[kind] = State(number, plateau.levels, first, second)
+        start = plateau.start + args.settle
+        first, second = ring_frequencies(waves, start, plateau.stop, f"plateau {number}")
+        early, late = ring_halves(waves, start, plateau.stop, f"plateau {number}")
+        drift = (late[0] - late[1]) - (early[0] - early[1])
+        states[kind] = State(number, plateau.levels, first, second, drift)
         levels = ", ".join(f"{name} {value:.4f} V" for name, value in plateau.levels.items())
-        note(f"plateau {number}: {STATES[kind]}, {levels}, ring A {first * MHZ:.6f} MHz, ring B {second * MHZ:.6f} MHz")
+        note(f"plateau {number}: {STATES[kind]}, {levels}, ring A {first * MHZ:.6f} MHz, ring B {second * MHZ:.6f} MHz, "
+             f"difference drifts {drift / 1e3:+.3f} kHz from the first half to the second")
     missing = [text for kind, text in STATES.items() if kind not in states]
     if missing:
         raise MeasureError(f"no {', no '.join(missing)} plateau")
 
-    # gain, then rejection referred to the input
+    # gain
     nominal, step = states["nominal"], states["gain"]
     gain = (step.difference - nominal.difference) / (step.levels["vdiff"] - nominal.levels["vdiff"])
     if gain == 0:
         raise MeasureError("the gain step does not move the frequency difference, so nothing can be referred to the input")
     up, down = states["vdd_up"], states["vdd_down"]
     supply_change = up.levels["vdd"] - down.levels["vdd"]
-    psrr = rejection_db(supply_change, gain, up.difference - down.difference, "PSRR")
     high, low = states["vcm_up"], states["vcm_down"]
     common_change = high.levels["vcm"] - low.levels["vcm"]
-    cmrr = rejection_db(common_change, gain, high.difference - low.difference, "CMRR")
+
+    # drift of each plateau against a tenth of the band it is judged by
+    bands = {"supply": abs(supply_change * gain) / 10 ** (args.psrr_db / 20),
+             "common mode": abs(common_change * gain) / 10 ** (args.cmrr_db / 20)}
+    for kind, state in states.items():
+        judged = "common mode" if kind.startswith("vcm") else "supply"
+        if abs(state.drift) > bands[judged] / 10:
+            raise MeasureError(f"plateau {state.number} ({STATES[kind]}): the frequency difference drifts "
+                               f"{state.drift / 1e3:+.3f} kHz within its window, more than a tenth of the "
+                               f"{bands[judged] / 1e3:.3f} kHz {judged} band, so the plateau is too short to measure")
+    floor = max(abs(state.drift) for state in states.values())
+    note(f"rejection: floor {floor / 1e3:.3f} kHz, the largest drift of a plateau")
+
+    # rejection referred to the input
+    psrr = resolved_rejection(supply_change, gain, up.difference - down.difference, floor, "PSRR")
+    cmrr = resolved_rejection(common_change, gain, high.difference - low.difference, floor, "CMRR")
     mismatch = 100 * nominal.difference / ((nominal.first + nominal.second) / 2)
 
     return [
@@ -212,6 +273,9 @@ def rejection(args):
         ("kcm_b_mhz_per_v", (high.second - low.second) / common_change * MHZ),
         ("nominal_a_mhz", nominal.first * MHZ),
         ("nominal_b_mhz", nominal.second * MHZ),
+        ("floor_khz", floor / 1e3),
+        ("psrr_floor_db", rejection_db(supply_change, gain, 3 * floor, "PSRR floor")),
+        ("cmrr_floor_db", rejection_db(common_change, gain, 3 * floor, "CMRR floor")),
         ("psrr_db", psrr),
         ("cmrr_db", cmrr),
         ("mismatch_pct", mismatch),
@@ -224,7 +288,7 @@ def settling(args):
     vdd = supply(args)
     if args.input == 0:
         raise MeasureError("--input is 0, so no code has a wrong sign")
-    waves = load(args, "settling.txt", ["range", "clk", "valid", *CODE_BITS, *TAPS])
+    waves = load(args, "settling.txt", ["range", "clk", *DECODER_INPUTS, *TAPS])
     time = waves.time
 
     # range toggles
@@ -252,6 +316,13 @@ def settling(args):
         final = frequencies[0] - frequencies[1]
         if final == 0:
             raise MeasureError(f"the rings run at one frequency after {where}, so a 1% band of their difference is empty")
+
+        # hold the final window's drift to a tenth of the 1% band
+        early, late = ring_halves(waves, window, stop, f"final window after {where}")
+        drift = (late[0] - late[1]) - (early[0] - early[1])
+        if abs(drift) > 0.1 * 0.01 * abs(final):
+            raise MeasureError(f"the frequency difference drifts {drift / 1e3:+.3f} kHz within the final window after {where}, "
+                               f"more than a tenth of its 1% band, so the segment is too short to measure its settling")
         stamps, values = difference(ending_by(first, stop), ending_by(second, stop))
         smoothing = args.smooth if name == "to_fast" or args.smooth_low_power is None else args.smooth_low_power
         values = running_mean(stamps, values, smoothing)
@@ -259,7 +330,8 @@ def settling(args):
         if toggle + settle > window:
             raise MeasureError(f"after {where} the frequency difference is still outside 1% of its final value in the final "
                                "window, so the segment is too short to measure its settling")
-        note(f"{where}: {name}, final difference {final * MHZ:.4f} MHz, settled in {settle * NS:.2f} ns")
+        note(f"{where}: {name}, final difference {final * MHZ:.4f} MHz, drifting {drift / 1e3:+.3f} kHz over the final "
+             f"window, settled in {settle * NS:.2f} ns")
         if name not in worst or settle > worst[name][0]:
             worst[name] = (settle, final)
     for name in ("to_low_power", "to_fast"):
@@ -269,10 +341,9 @@ def settling(args):
     # codes of the wrong sign after the first toggle
     samples = clock_samples(time, waves["clk"], vdd)
     samples = samples[samples > toggles[0][0]]
-    valid = logic_at(time, waves["valid"], vdd, samples)
+    codes, valid = decode(waves).at(samples)
     if not valid.any():
         raise MeasureError("valid is never high after the first toggle, so no code can be judged")
-    codes = sampled_codes(time, [waves[bit] for bit in CODE_BITS], vdd, samples)
     wrong = valid & (np.sign(codes) == -np.sign(args.input))
     note(f"settling: {len(samples)} clocks after the first toggle, {int(valid.sum())} of them valid")
 
@@ -290,13 +361,12 @@ def settling(args):
 
 def convert(args):
     vdd = supply(args)
-    waves = load(args, "convert.txt", ["clk", "vdiff", "valid", *CODE_BITS])
+    waves = load(args, "convert.txt", ["clk", "vdiff", *DECODER_INPUTS])
     time = waves.time
 
     # sample every clock
     samples = clock_samples(time, waves["clk"], vdd)
-    valid = logic_at(time, waves["valid"], vdd, samples)
-    codes = sampled_codes(time, [waves[bit] for bit in CODE_BITS], vdd, samples)
+    codes, valid = decode(waves).at(samples)
 
     # A ramp between levels lasts far less than one clock period, so that is the shortest plateau kept.
     period = float(np.median(np.diff(samples)))
@@ -362,10 +432,16 @@ def startup(args):
         for ring in "ab":
             taps = ring_taps(waves, ring)
             what = f"ring {ring.upper()}, final window of startup_{name}.txt"
-            final = frequency(time, taps[0], taps[1], window, time[-1], what)
+            final = ring_frequency(time, taps, window, time[-1], what)
+            early, late = ring_drift(time, taps, window, time[-1], what)
+            if abs(late - early) > args.drift * final:
+                raise MeasureError(f"{what}: the frequency drifts {(late - early) / final:+.2e} of itself within the window, "
+                                   f"more than {args.drift:g}, so the run ends before the ring has settled")
             stamps, values = ring_estimate(time, taps)
             if not len(stamps):
                 raise MeasureError(f"{what}: the ring gives no frequency estimate")
+            smoothing = args.smooth if name == "fast" or args.smooth_low_power is None else args.smooth_low_power
+            values = running_mean(stamps, values, smoothing)
             settled = band_exit(stamps, values, final)
             if settled is None:
                 settled = stamps[0]
@@ -401,9 +477,17 @@ def arguments(argv):
     for name in ("tuning", "rejection"):
         bench = benches.add_parser(name, parents=[common])
         bench.add_argument("--settle", type=float, default=150e-9, help="settling time in s after each plateau begins")
+        if name == "rejection":
+            bench.add_argument("--psrr-db", type=float, default=40.0, help="PSRR whose band a supply plateau's drift is held to")
+            bench.add_argument("--cmrr-db", type=float, default=28.0, help="CMRR whose band a common-mode plateau's drift is held to")
         if name == "tuning":
             bench.add_argument("--full-scale", type=float, default=0.2, help="vdiff in V at which the swing is taken")
             bench.add_argument("--settle-low-power", type=float, help="settling time in s in the low-power range (default: --settle)")
+            bench.add_argument("--settle-start", type=float, help="settling time in s of the first plateau (default: that of its range)")
+            bench.add_argument("--settle-change", type=float, help="settling time in s of a plateau that begins with a range "
+                               "change (default: that of its range)")
+            bench.add_argument("--drift", type=float, default=1e-3, help="largest change of a ring's frequency, relative, from "
+                               "the first half of a plateau's window to the second")
     bench = benches.add_parser("settling", parents=[common])
     bench.add_argument("--final", type=float, default=300e-9, help="window in s at the end of a segment for its final value")
     bench.add_argument("--input", type=float, default=0.1, help="vdiff in V held during the run, for its sign")
@@ -415,6 +499,10 @@ def arguments(argv):
     bench = benches.add_parser("startup", parents=[common])
     bench.add_argument("--final", type=float, default=300e-9, help="window in s at the end of each file for the final frequency")
     bench.add_argument("--final-low-power", type=float, help="the same for the low-power file (default: --final)")
+    bench.add_argument("--smooth", type=float, default=0.0, help="window in s of the running mean of the estimate, 0 for none")
+    bench.add_argument("--smooth-low-power", type=float, help="the same for the low-power file (default: --smooth)")
+    bench.add_argument("--drift", type=float, default=1e-3, help="largest change of a ring's frequency, relative, from the "
+                       "first half of the final window to the second")
     return parser.parse_args(argv)
 
 

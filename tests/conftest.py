@@ -1,11 +1,18 @@
 """Synthetic waveforms for the measurement tests"""
 
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 STAGES = 15
+ODD_TAPS = 0x2AAA
+LATENCY = 3
+FIRST_VALID = 10
+RANGE_LATENCY = 2
+HOLD_CLOCKS = 8
 
 
 def ring_events(frequency, start, stop, rise_ratio=1.0):
@@ -94,12 +101,72 @@ def code_columns(time, changes, codes, valid, supply):
     return columns
 
 
+def latch_bits(phase):
+    """Decisions of a ring's 15 latches at a phase of 0 to 29 stage delays, tap 0 in the lowest bit"""
+    johnson = (1 << phase) - 1 if phase <= STAGES else ((1 << STAGES) - 1) & ~((1 << (phase - STAGES)) - 1)
+    return johnson ^ ODD_TAPS
+
+
+def ring_phases(codes, base=4):
+    """Phases of rings A and B at each clock, for the decoder to give codes[n] at clock n
+
+    The decoder gives a clock's code from the decisions LATENCY clocks before. Each step is base stage delays
+    plus the code on one ring, so a code from -(29 - base) to 29 - base can be asked for.
+    """
+    later = np.append(np.asarray(codes, dtype=int)[LATENCY:], np.zeros(LATENCY, dtype=int))
+    first = np.cumsum(base + np.maximum(later, 0)) % (2 * STAGES)
+    second = np.cumsum(base + np.maximum(-later, 0)) % (2 * STAGES)
+    return first, second
+
+
+def latch_columns(time, changes, first, second, supply):
+    """Latch outputs sa0 to sb14 that take the phases first[k] and second[k] at changes[k]"""
+    columns = {}
+    for ring, phases in (("a", first), ("b", second)):
+        words = np.array([latch_bits(int(phase)) for phase in phases])
+        for tap in range(STAGES):
+            columns[f"s{ring}{tap}"] = held(time, changes, supply * (words >> tap & 1))
+    return columns
+
+
+def decoder_columns(time, edges, codes, supply, reset=1e-9, delay=0.3e-9):
+    """rst_n and the latch outputs for the decoder to give codes[n] after clock edge n, reset released at reset"""
+    columns = {"rst_n": supply * (time >= reset)}
+    columns |= latch_columns(time, edges + delay, *ring_phases(codes), supply)
+    return columns
+
+
+def decoder_holds(clocks, range_reads=()):
+    """Clocks at which the decoder keeps valid low, reset released before clock 0 and range high from the start
+
+    Range reading high after reset restarts the hold, so the first valid code comes at clock 10. Range read at a
+    new level at clock m holds clocks m + 2 to m + 9.
+    """
+    held = np.arange(clocks) < FIRST_VALID
+    for clock in range_reads:
+        held[clock + RANGE_LATENCY:clock + RANGE_LATENCY + HOLD_CLOCKS] = True
+    return held
+
+
 def write_waves(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     header = " ".join(f"{name:<17}" for name in names)
     np.savetxt(path, data, fmt="% .10e", header=header, comments="")
     return path
+
+
+@pytest.fixture(scope="session")
+def replay_bench(tmp_path_factory):
+    """The decoder replay bench compiled from the sources, so that a stale build/rtl copy is never what runs"""
+    root = Path(__file__).resolve().parents[1]
+    target = tmp_path_factory.mktemp("rtl") / "decoder_replay.vvp"
+    print(f"compiling {target.name} from rtl/decoder.sv and tb/decoder_replay.sv")
+    subprocess.run(["iverilog", "-g2012", "-s", "decoder_replay", "-o", str(target),
+                    str(root / "rtl" / "decoder.sv"), str(root / "tb" / "decoder_replay.sv")], check=True)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr("isophase.replay.BENCH", target)
+        yield target
 
 
 @pytest.fixture
@@ -113,5 +180,10 @@ def synthetic():
         clock_points=clock_points,
         held=held,
         code_columns=code_columns,
+        latch_bits=latch_bits,
+        ring_phases=ring_phases,
+        latch_columns=latch_columns,
+        decoder_columns=decoder_columns,
+        decoder_holds=decoder_holds,
         write_waves=write_waves,
     )

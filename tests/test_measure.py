@@ -3,9 +3,8 @@
 import numpy as np
 import pytest
 
-from isophase.measure import (band_exit, clock_samples, difference, frequency, group_levels, plateaus, ring_estimate,
-                               running_mean,
-                              sampled_codes, settling_time)
+from isophase.measure import (STAGES, band_exit, clock_samples, difference, group_levels, plateaus, ring_drift,
+                              ring_estimate, ring_frequency, running_mean, sampled_codes, settling_time)
 from isophase.waves import MeasureError
 
 
@@ -27,19 +26,71 @@ def exponential(before, after, moment, constant):
 
 # ring frequency
 
+def edges_ring(time, hertz, edges, rail=0.6):
+    """Taps of a ring at hertz that carries a number of edges spread evenly around it"""
+    delay = 1 / (2 * STAGES * hertz)
+    width = 0.3 * delay
+    taps = []
+    for tap in range(STAGES):
+        switches = np.concatenate([np.arange(3e-9 + ((tap - edge * STAGES // edges) % STAGES) * delay, time[-1] + 60 * delay,
+                                             2 * STAGES * delay) for edge in range(edges)])
+        switches = np.sort(np.concatenate([switches, switches + STAGES * delay]))
+        count = np.searchsorted(switches, time)
+        nearest = np.clip(count, 1, len(switches) - 1)
+        nearest = np.where(time - switches[nearest - 1] < switches[nearest] - time, nearest - 1, nearest)
+        step = 0.5 * (1 + np.tanh((time - switches[nearest]) / width))
+        rising = (nearest + tap) % 2 == 0
+        taps.append(rail * np.where(rising, step, 1 - step))
+    return taps
+
+
 @pytest.mark.parametrize("hertz", [45e6, 22.5e6, 5.6e6])
 def test_frequency_follows_the_ring_not_its_rail(synthetic, hertz):
     rail = lambda time: 0.5 + 0.3 * time / 3e-6
-    time, taps = steady_ring(synthetic, hertz, 3e-6, rail=rail)
-    measured = frequency(time, taps[0], taps[1], 100e-9, 3e-6, "ring A")
+    time, taps = steady_ring(synthetic, hertz, 3e-6, rise_ratio=1.1, taps=STAGES, rail=rail)
+    measured = ring_frequency(time, taps, 100e-9, 3e-6, "ring A")
     print(f"ring at {hertz * 1e-6:.2f} MHz measured {measured * 1e-6:.6f} MHz")
     assert measured == pytest.approx(hertz, rel=1e-5)
 
 
-def test_frequency_needs_three_crossings(synthetic):
-    time, taps = steady_ring(synthetic, 45e6, 200e-9)
-    with pytest.raises(MeasureError, match="ring A: 2 rising crossings .* fewer than 3"):
-        frequency(time, taps[0], taps[1], 100e-9, 140e-9, "ring A")
+def test_frequency_in_a_window_of_little_more_than_a_period(synthetic):
+    time, taps = steady_ring(synthetic, 5.6e6, 1e-6, rise_ratio=1.1, taps=STAGES)
+    measured = ring_frequency(time, taps, 300e-9, 300e-9 + 1.2 / 5.6e6, "ring A")
+    print(f"1.2 periods measured {measured * 1e-6:.6f} MHz against 5.6 MHz")
+    assert measured == pytest.approx(5.6e6, rel=1e-4)
+
+
+def test_frequency_fails_on_a_window_shorter_than_a_period(synthetic):
+    time, taps = steady_ring(synthetic, 45e6, 400e-9, taps=STAGES)
+    with pytest.raises(MeasureError, match="ring A: no stage crosses twice .* no whole period"):
+        ring_frequency(time, taps, 100e-9, 100e-9 + 0.9 / 45e6, "ring A")
+
+
+def test_frequency_fails_on_a_ring_with_three_edges():
+    time = np.linspace(0, 1e-6, 200001)
+    one = ring_frequency(time, edges_ring(time, 24e6, 1), 100e-9, 1e-6, "one edge")
+    print(f"one edge at 24 MHz measured {one * 1e-6:.4f} MHz")
+    assert one == pytest.approx(24e6, rel=1e-4)
+    with pytest.raises(MeasureError, match="three edges: .* do not follow the previous stage"):
+        ring_frequency(time, edges_ring(time, 24e6, 3), 100e-9, 1e-6, "three edges")
+
+
+def test_frequency_needs_every_tap(synthetic):
+    time, taps = steady_ring(synthetic, 45e6, 400e-9, taps=4)
+    with pytest.raises(MeasureError, match="ring A: 4 taps, and the measurement needs all 15"):
+        ring_frequency(time, taps, 100e-9, 400e-9, "ring A")
+
+
+def test_drift_between_the_halves_of_a_window(synthetic):
+    hertz = lambda moment: 45e6 * (1 + 0.01 * moment / 1e-6)
+    events = synthetic.ring_events(hertz, 3e-9, 1.1e-6, 1.1)
+    time = synthetic.time_grid(0, 1.1e-6, events, points=20)
+    taps = synthetic.ring_taps(time, events, 0.6, STAGES)
+    early, late = ring_drift(time, taps, 200e-9, 1e-6, "ring A")
+    print(f"halves {early * 1e-6:.5f} and {late * 1e-6:.5f} MHz, expected {hertz(400e-9) * 1e-6:.5f} and "
+          f"{hertz(800e-9) * 1e-6:.5f}")
+    assert early == pytest.approx(hertz(400e-9), rel=2e-4)
+    assert late == pytest.approx(hertz(800e-9), rel=2e-4)
 
 
 # plateaus
@@ -103,14 +154,14 @@ def difference_after_step(synthetic, first, second, stop, taps):
     time = synthetic.time_grid(0, stop, *events)
     rings = [synthetic.ring_taps(time, ring, 0.6, taps) for ring in events]
     stamps, values = difference(ring_estimate(time, rings[0]), ring_estimate(time, rings[1]))
-    final = [frequency(time, ring[0], ring[1], stop - 600e-9, stop, "final") for ring in rings]
+    final = [ring_frequency(time, ring, stop - 600e-9, stop, "final") for ring in rings]
     return stamps, values, final[0] - final[1]
 
 
 def test_settling_of_a_step_in_the_fast_range(synthetic):
     step, constant = 300e-9, 20e-9
     first = exponential(45e6, 60e6, step, constant)
-    stamps, values, final = difference_after_step(synthetic, first, lambda time: 40e6, 1.2e-6, 4)
+    stamps, values, final = difference_after_step(synthetic, first, lambda time: 40e6, 1.2e-6, STAGES)
     expected = constant * np.log(15e6 / (0.01 * 20e6))
     measured = settling_time(stamps, values, step, 1.2e-6, final)
     print(f"final {final * 1e-6:.4f} MHz, settled in {measured * 1e9:.2f} ns, analytic {expected * 1e9:.2f} ns")

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from isophase.measure import STAGES
 from isophase.post import main, rejection_db
 
 SUPPLY = 1.2
@@ -49,7 +50,7 @@ def mirrored(curve):
     return {-level: (second, first) for level, (first, second) in curve.items()}
 
 
-def tuning_file(synthetic, folder, table):
+def tuning_file(synthetic, folder, table, drift=0.0):
     starts, moment = [], 0.0
     for fast, *_ in table:
         starts.append(moment)
@@ -58,15 +59,20 @@ def tuning_file(synthetic, folder, table):
 
     range_times, range_values = synthetic.staircase([(start, SUPPLY * row[0]) for start, row in zip(starts, table)], 50e-12)
     vdiff_times, vdiff_values = synthetic.staircase([(start, row[1]) for start, row in zip(starts, table)], 1e-9)
-    first = piecewise(starts, [row[2] * 1e6 for row in table])
+    steady = piecewise(starts, [row[2] * 1e6 for row in table])
     second = piecewise(starts, [row[3] * 1e6 for row in table])
+
+    # ring A creeps up by drift of itself over each plateau
+    begin = piecewise(starts, starts)
+    length = piecewise(starts, np.diff(starts + [stop]))
+    first = lambda moment: steady(moment) * (1 + drift * (moment - begin(moment)) / length(moment))
     events = [synthetic.ring_events(first, 3e-9, stop, 1.1), synthetic.ring_events(second, 4e-9, stop, 1.1)]
     time = synthetic.time_grid(0, stop, *events, breaks=np.concatenate([range_times, vdiff_times]))
     rail = piecewise(starts, [0.6 if row[0] else 0.5 for row in table])(time)
 
     columns = {"time": time, "range": np.interp(time, range_times, range_values), "vdiff": np.interp(time, vdiff_times, vdiff_values)}
-    columns |= tap_columns(synthetic, time, events[0], rail, 2, "a")
-    columns |= tap_columns(synthetic, time, events[1], rail, 2, "b", bare=True)
+    columns |= tap_columns(synthetic, time, events[0], rail, STAGES, "a")
+    columns |= tap_columns(synthetic, time, events[1], rail, STAGES, "b", bare=True)
     return synthetic.write_waves(folder / "tuning.txt", columns)
 
 
@@ -97,12 +103,38 @@ def test_tuning(synthetic, tmp_path, capsys, flip):
     assert figures["low_power_a_mhz_0mv"] == pytest.approx(low_power[0.0][0], rel=1e-4)
 
 
-def test_tuning_needs_five_levels(synthetic, tmp_path, capsys):
-    fast = {level: value for level, value in FAST.items() if level != -0.1}
+def test_tuning_at_three_levels(synthetic, tmp_path, capsys):
+    ends = lambda curve: {level: curve[level] for level in (-0.2, 0.0, 0.2)}
+    tuning_file(synthetic, tmp_path, tuning_table(ends(FAST), ends(LOW_POWER)))
+    code, figures, err = run_post(capsys, tmp_path, "tuning", "--settle", 150e-9)
+    assert code == 0, err
+    assert figures["fast_swing_mhz"] == pytest.approx(21.5, rel=1e-4)
+    assert figures["low_power_min_mhz"] == pytest.approx(2.7, rel=1e-4)
+    assert figures["fast_monotonic"] == 1 and figures["low_power_monotonic"] == 1
+
+
+def test_tuning_needs_three_levels(synthetic, tmp_path, capsys):
+    fast = {level: FAST[level] for level in (-0.2, 0.2)}
     tuning_file(synthetic, tmp_path, tuning_table(fast, LOW_POWER))
     code, figures, err = run_post(capsys, tmp_path, "tuning")
     assert code == 1 and not figures
-    assert "fast range has 4 vdiff levels, fewer than 5" in err
+    assert "fast range has 2 vdiff levels, fewer than 3" in err
+
+
+def test_tuning_flags_a_curve_that_turns_back(synthetic, tmp_path, capsys):
+    low_power = dict(LOW_POWER)
+    low_power[0.1] = (9.2, 4.0)
+    tuning_file(synthetic, tmp_path, tuning_table(FAST, low_power))
+    code, figures, err = run_post(capsys, tmp_path, "tuning", "--settle", 150e-9)
+    assert code == 0, err
+    assert figures["fast_monotonic"] == 1 and figures["low_power_monotonic"] == 0
+
+
+def test_tuning_fails_on_a_drifting_plateau(synthetic, tmp_path, capsys):
+    tuning_file(synthetic, tmp_path, tuning_table(FAST, LOW_POWER), drift=0.01)
+    code, figures, err = run_post(capsys, tmp_path, "tuning", "--settle", 150e-9)
+    assert code == 1 and not figures
+    assert "drifts" in err and "more than 0.001" in err
 
 
 def test_tuning_needs_the_full_scale(synthetic, tmp_path, capsys):
@@ -136,11 +168,17 @@ BEHIND = [
 ]
 
 
-def rejection_file(synthetic, folder, table):
+def rejection_file(synthetic, folder, table, creep=None):
+    """creep is (plateau, hertz per second) for ring A"""
     starts = [index * 500e-9 for index in range(len(table))]
     stop = len(table) * 500e-9
+    steady = piecewise(starts, [row[3] * 1e6 for row in table])
+    first = steady
+    if creep:
+        plateau, slope = creep
+        first = lambda moment: steady(moment) + slope * min(max(moment - starts[plateau], 0), 500e-9)
     events = [
-        synthetic.ring_events(piecewise(starts, [row[3] * 1e6 for row in table]), 3e-9, stop, 1.1),
+        synthetic.ring_events(first, 3e-9, stop, 1.1),
         synthetic.ring_events(piecewise(starts, [row[4] * 1e6 for row in table]), 4e-9, stop, 0.9),
     ]
     sources = {}
@@ -149,8 +187,8 @@ def rejection_file(synthetic, folder, table):
     time = synthetic.time_grid(0, stop, *events, breaks=np.concatenate([times for times, _ in sources.values()]))
 
     columns = {"time": time} | {name: np.interp(time, *points) for name, points in sources.items()}
-    columns |= tap_columns(synthetic, time, events[0], 0.6, 2, "a")
-    columns |= tap_columns(synthetic, time, events[1], 0.6, 2, "b")
+    columns |= tap_columns(synthetic, time, events[0], 0.6, STAGES, "a")
+    columns |= tap_columns(synthetic, time, events[1], 0.6, STAGES, "b")
     return synthetic.write_waves(folder / "rejection.txt", columns)
 
 
@@ -168,6 +206,30 @@ def test_rejection(synthetic, tmp_path, capsys, table, expected):
         assert figures[name] == pytest.approx(expected[name], abs=0.05)
     for name in ("mismatch_pct", "gain_mhz_per_v", "kvp_a_mhz_per_v", "kvp_b_mhz_per_v", "nominal_a_mhz"):
         assert figures[name] == pytest.approx(expected[name], rel=2e-3)
+
+
+def test_rejection_below_the_floor_prints_its_bound(synthetic, tmp_path, capsys):
+    flat = [(vdd, vcm, vdiff, 45.30, 44.70) if vdiff == 0 else row for row in AHEAD for vdd, vcm, vdiff, *_ in [row]]
+    slope = 2e3 / 175e-9
+    rejection_file(synthetic, tmp_path, flat, creep=(5, slope))
+    code, figures, err = run_post(capsys, tmp_path, "rejection", "--settle", 150e-9)
+    assert code == 0, err
+    floor = slope * 175e-9
+    bound = 20 * math.log10(0.06 * 240e6 / (3 * floor))
+    print(f"floor {figures['floor_khz']:.3f} kHz against {floor / 1e3:.3f}, bound {bound:.2f} dB")
+    assert figures["floor_khz"] == pytest.approx(floor / 1e3, rel=0.02)
+    assert figures["psrr_db"] == pytest.approx(bound, abs=0.2)
+    assert figures["psrr_floor_db"] == pytest.approx(bound, abs=0.2)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(0.05 * 240e6 / (3 * floor)), abs=0.2)
+    assert "the rejection is above it" in err or "the rejection is above it" in capsys.readouterr().out
+
+
+def test_rejection_fails_on_a_drifting_plateau(synthetic, tmp_path, capsys):
+    rejection_file(synthetic, tmp_path, AHEAD, creep=(1, 20e3 / 175e-9))
+    code, figures, err = run_post(capsys, tmp_path, "rejection", "--settle", 150e-9)
+    assert code == 1 and not figures
+    assert "plateau 2 (supply up): the frequency difference drifts" in err
+    assert "more than a tenth of the" in err and "kHz supply band" in err
 
 
 def test_rejection_needs_one_condition_a_step(synthetic, tmp_path, capsys):
@@ -217,7 +279,7 @@ def segments_value(segments, time, initial):
 
 def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(), quiet_wrong=(), early_wrong=(), taps=4):
     """Start in the fast range and toggle at each of toggles; wrong, quiet_wrong and early_wrong are times of
-    wrong-sign codes with valid high after the first toggle, with valid low, and before the first toggle"""
+    wrong-sign codes after the first toggle, in the decoder's hold after a toggle, and before the first toggle"""
     fast = [index % 2 == 1 for index in range(len(toggles))]
     curves = []
     for ring in (0, 1):
@@ -231,22 +293,19 @@ def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(),
     edges = synthetic.clock_edges(2e-9, stop, lambda moment: 5e-9 if in_fast(moment) else 40e-9)
     clock_times, clock_values = synthetic.clock_points(edges, SUPPLY)
 
-    # codes, quiet after each toggle
+    # Codes, wrong where asked. The decoder itself holds valid low after reset and after each toggle, so that a
+    # wrong code asked for in a hold never shows.
     codes = np.full(len(edges), 2 * sign)
-    valid = np.ones(len(edges), dtype=int)
-    for moment in toggles:
-        first = np.searchsorted(edges, moment)
-        valid[first:first + QUIET] = 0
-        codes[first:first + QUIET] = 0
-    for moments, code, level in ((wrong, -3, 1), (quiet_wrong, -5, 0), (early_wrong, -1, 1)):
+    for moments, code in ((wrong, -3), (quiet_wrong, -5), (early_wrong, -1)):
         for moment in moments:
-            index = np.searchsorted(edges, moment)
-            codes[index], valid[index] = code * sign, level
-    changes = edges + 0.2e-9
+            codes[np.searchsorted(edges, moment)] = code * sign
+    held = synthetic.decoder_holds(len(edges), np.searchsorted(edges, toggles))
+    assert held[np.searchsorted(edges, quiet_wrong)].all() and not held[np.searchsorted(edges, [*wrong, *early_wrong])].any()
 
-    time = synthetic.time_grid(0, stop, *events, breaks=np.concatenate([range_times, clock_times, changes]), points=6)
+    breaks = np.concatenate([range_times, clock_times, edges + 0.3e-9])
+    time = synthetic.time_grid(0, stop, *events, breaks=breaks, points=6)
     columns = {"time": time, "range": np.interp(time, range_times, range_values), "clk": np.interp(time, clock_times, clock_values)}
-    columns |= synthetic.code_columns(time, changes, codes, valid, SUPPLY)
+    columns |= synthetic.decoder_columns(time, edges, codes, SUPPLY)
     columns |= tap_columns(synthetic, time, events[0], 0.6, taps, "a")
     columns |= tap_columns(synthetic, time, events[1], 0.6, taps, "b")
     synthetic.write_waves(folder / "settling.txt", columns)
@@ -259,10 +318,10 @@ def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(),
     return expected
 
 
-def test_settling(synthetic, tmp_path, capsys):
+def test_settling(synthetic, replay_bench, tmp_path, capsys):
     toggles = [0.6e-6, 2.6e-6]
     expected = settling_file(synthetic, tmp_path, toggles, [60e-9, 15e-9], 3.8e-6,
-                                wrong=[1.0e-6, 1.5e-6, 3.0e-6], quiet_wrong=[0.61e-6, 2.61e-6], early_wrong=[0.2e-6, 0.4e-6], taps=15)
+                                wrong=[1.1e-6, 1.5e-6, 3.0e-6], quiet_wrong=[0.7e-6, 2.62e-6], early_wrong=[0.2e-6, 0.4e-6], taps=15)
     print("analytic settling in ns", np.round(np.array(expected) * 1e9, 2))
     code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6, "--input", 0.1)
     assert code == 0, err
@@ -273,31 +332,38 @@ def test_settling(synthetic, tmp_path, capsys):
     assert figures["wrong_sign_codes"] == 3
 
 
-def test_settling_reports_the_worst_toggle(synthetic, tmp_path, capsys):
-    # Four taps give each ring two estimates a period, 50 ns and 80 ns apart in the low-power range here, so
-    # settling to low power is known only to about 20 ns.
+def test_settling_reports_the_worst_toggle(synthetic, replay_bench, tmp_path, capsys):
+    # Without a running mean the difference of the two rings' estimates ripples by about 0.1%, which moves
+    # the exit from the 1% band by up to about 6 ns here.
     toggles = [0.6e-6, 2.6e-6, 3.8e-6, 5.8e-6]
     for constants in ([60e-9, 10e-9, 30e-9, 20e-9], [30e-9, 20e-9, 60e-9, 10e-9]):
-        expected = settling_file(synthetic, tmp_path, toggles, constants, 7.0e-6, sign=-1, wrong=[4.5e-6])
+        expected = settling_file(synthetic, tmp_path, toggles, constants, 7.0e-6, sign=-1, wrong=[4.5e-6], taps=15)
         code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6, "--input", -0.1)
         assert code == 0, err
-        assert figures["to_low_power_ns"] == pytest.approx(max(expected[0], expected[2]) * 1e9, abs=25)
-        assert figures["to_fast_ns"] == pytest.approx(max(expected[1], expected[3]) * 1e9, abs=3)
+        assert figures["to_low_power_ns"] == pytest.approx(max(expected[0], expected[2]) * 1e9, abs=8)
+        assert figures["to_fast_ns"] == pytest.approx(max(expected[1], expected[3]) * 1e9, abs=6)
         assert figures["wrong_sign_codes"] == 1
 
 
-def test_settling_needs_a_long_final_window(synthetic, tmp_path, capsys):
-    settling_file(synthetic, tmp_path, [0.6e-6, 2.6e-6], [60e-9, 15e-9], 3.8e-6)
-    code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 0.25e-6)
+def test_settling_fails_on_a_drifting_final_window(synthetic, replay_bench, tmp_path, capsys):
+    settling_file(synthetic, tmp_path, [0.6e-6, 2.6e-6], [600e-9, 15e-9], 3.8e-6, taps=15)
+    code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6)
     assert code == 1 and not figures
-    assert "fewer than 3" in err
+    assert "drifts" in err and "within the final window after the toggle at 600.0 ns" in err
+
+
+def test_settling_needs_a_long_final_window(synthetic, replay_bench, tmp_path, capsys):
+    settling_file(synthetic, tmp_path, [0.6e-6, 2.6e-6], [60e-9, 15e-9], 3.8e-6, taps=15)
+    code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 0.15e-6)
+    assert code == 1 and not figures
+    assert "no stage crosses twice" in err and "so the window holds no whole period" in err
 
 
 # convert
 
 CONVERT_LEVELS = [0.010, -0.150, 0.150, -0.040, 0.040, -0.010]
-PER_LEVEL = 70
 COUNTED = 50
+TOGGLED_LEVEL = 2
 
 
 def level_codes(mean, generator):
@@ -310,38 +376,44 @@ def level_codes(mean, generator):
 
 
 def convert_file(synthetic, folder, means, counted=COUNTED):
-    """Each level holds 8 clocks of a wrong code first, then 12 invalid clocks between the counted ones"""
+    """Each level holds 8 clocks of a wrong code first, then the counted ones
+
+    The decoder holds valid low over the first 10 clocks, after reset, and over 8 clocks after each of two range
+    toggles in the third level. Those clocks come between the counted ones.
+    """
     generator = np.random.default_rng(3)
     period = 5e-9
-    edges = period * (1 + np.arange(len(CONVERT_LEVELS) * PER_LEVEL + 1))
-    codes, valid = [], []
-    for level, mean in zip(CONVERT_LEVELS, means):
+
+    # codes of each level, wrong ones where the decoder holds
+    codes, starts, toggles = [], [], []
+    for index, (level, mean) in enumerate(zip(CONVERT_LEVELS, means)):
         kept = list(level_codes(mean, generator))[:counted]
         junk = -int(np.sign(level)) * 20
+        starts.append(len(codes))
         codes += [junk] * QUIET
-        valid += [1] * QUIET
-        slots = generator.permutation(PER_LEVEL - QUIET)[:len(kept)]
-        for slot in range(PER_LEVEL - QUIET):
-            counted_here = slot in slots
-            codes.append(kept.pop() if counted_here else junk)
-            valid.append(1 if counted_here else 0)
-    codes.append(0)
-    valid.append(0)
+        if index == TOGGLED_LEVEL:
+            toggles = [len(codes) + 10, len(codes) + 22]
+        while kept:
+            held = synthetic.decoder_holds(len(codes) + 1, toggles)[-1]
+            codes.append(junk if held else kept.pop())
+    edges = period * (1 + np.arange(len(codes) + 1))
 
-    changes = [(0.0, CONVERT_LEVELS[0])] + [(edges[index * PER_LEVEL] - period / 2, level)
-                                          for index, level in enumerate(CONVERT_LEVELS) if index]
+    # vdiff levels, range toggles and clock
+    changes = [(0.0, CONVERT_LEVELS[0])] + [(edges[start] - period / 2, level) for start, level in zip(starts[1:], CONVERT_LEVELS[1:])]
     vdiff_times, vdiff_values = synthetic.staircase(changes, 0.5e-9)
+    range_times, range_values = synthetic.staircase(
+        [(0.0, SUPPLY)] + [(edges[clock] - 0.3 * period, SUPPLY * number) for number, clock in enumerate(toggles)], 50e-12)
     clock_times, clock_values = synthetic.clock_points(edges, SUPPLY)
-    code_changes = edges + 0.3e-9
-    stop = edges[-1]
-    time = synthetic.time_grid(0, stop, breaks=np.concatenate([vdiff_times, clock_times, code_changes]), step=0.5e-9)
+    breaks = np.concatenate([vdiff_times, range_times, clock_times, edges + 0.3e-9])
+    time = synthetic.time_grid(0, edges[-1], breaks=breaks, step=0.5e-9)
 
-    columns = {"time": time, "clk": np.interp(time, clock_times, clock_values), "vdiff": np.interp(time, vdiff_times, vdiff_values)}
-    columns |= synthetic.code_columns(time, code_changes, codes, valid, SUPPLY)
+    columns = {"time": time, "clk": np.interp(time, clock_times, clock_values), "range": np.interp(time, range_times, range_values),
+               "vdiff": np.interp(time, vdiff_times, vdiff_values)}
+    columns |= synthetic.decoder_columns(time, edges[:-1], codes, SUPPLY)
     synthetic.write_waves(folder / "convert.txt", columns)
 
 
-def test_convert(synthetic, tmp_path, capsys):
+def test_convert(synthetic, replay_bench, tmp_path, capsys):
     means = [38 * level for level in CONVERT_LEVELS]
     convert_file(synthetic, tmp_path, means)
     code, figures, err = run_post(capsys, tmp_path, "convert")
@@ -357,14 +429,14 @@ def test_convert(synthetic, tmp_path, capsys):
     ({0.040: 0.30}, 1),
     ({-0.040: 0.5}, 2),
 ])
-def test_convert_counts_wrong_sign_and_order(synthetic, tmp_path, capsys, means, errors):
+def test_convert_counts_wrong_sign_and_order(synthetic, replay_bench, tmp_path, capsys, means, errors):
     convert_file(synthetic, tmp_path, [means.get(level, 38 * level) for level in CONVERT_LEVELS])
     code, figures, err = run_post(capsys, tmp_path, "convert")
     assert code == 0, err
     assert figures["errors"] == errors
 
 
-def test_convert_needs_32_valid_codes(synthetic, tmp_path, capsys):
+def test_convert_needs_32_valid_codes(synthetic, replay_bench, tmp_path, capsys):
     convert_file(synthetic, tmp_path, [38 * level for level in CONVERT_LEVELS], counted=31)
     code, figures, err = run_post(capsys, tmp_path, "convert")
     assert code == 1 and not figures
@@ -388,8 +460,8 @@ def startup_file(synthetic, path, rings, stop):
     rail = 0.6 * np.interp(time, supply_times, supply_values) / SUPPLY
 
     columns = {"time": time, "vdd": np.interp(time, supply_times, supply_values)}
-    columns |= tap_columns(synthetic, time, events[0], rail, 4, "a")
-    columns |= tap_columns(synthetic, time, events[1], rail, 4, "b")
+    columns |= tap_columns(synthetic, time, events[0], rail, STAGES, "a")
+    columns |= tap_columns(synthetic, time, events[1], rail, STAGES, "b")
     synthetic.write_waves(path, columns)
     return [(start + constant * math.log(50) - SUPPLY_AT_90) * 1e9 for start, constant, _ in rings]
 
@@ -417,13 +489,21 @@ def test_startup_ring_that_never_oscillates(synthetic, tmp_path, capsys):
     startup_file(synthetic, tmp_path / "startup_low_power.txt", [(70e-9, 60e-9, 8e6), (90e-9, 40e-9, 7.6e6)], 2.4e-6)
     code, figures, err = run_post(capsys, tmp_path, "startup", "--final", 1e-6)
     assert code == 1 and not figures
-    assert "ring B, final window of startup_fast.txt: 0 rising crossings" in err
+    assert "ring B, final window of startup_fast.txt: no stage crosses twice" in err
+
+
+def test_startup_fails_before_the_ring_settles(synthetic, tmp_path, capsys):
+    startup_file(synthetic, tmp_path / "startup_fast.txt", [(60e-9, 50e-9, 45e6), (80e-9, 600e-9, 45e6)], 2.4e-6)
+    startup_file(synthetic, tmp_path / "startup_low_power.txt", [(70e-9, 60e-9, 8e6), (90e-9, 40e-9, 7.6e6)], 3.0e-6)
+    code, figures, err = run_post(capsys, tmp_path, "startup", "--final", 1e-6)
+    assert code == 1 and not figures
+    assert "ring B, final window of startup_fast.txt: the frequency drifts" in err
 
 
 # unusable input
 
-HEADER = "time range vdiff v(ta0) v(ta1) v(tb0) v(tb1)\n"
-ROW = " 1.0e-09 1.2 0.0 0.1 0.5 0.1 0.5\n"
+HEADER = "time range vdiff " + " ".join(f"v(t{ring}{tap})" for ring in "ab" for tap in range(STAGES)) + "\n"
+ROW = " 1.0e-09 1.2 0.0" + " 0.1 0.5" * STAGES + "\n"
 
 
 def test_missing_file(tmp_path, capsys):
@@ -433,10 +513,10 @@ def test_missing_file(tmp_path, capsys):
 
 
 def test_missing_column(tmp_path, capsys):
-    (tmp_path / "tuning.txt").write_text(HEADER.replace(" v(tb1)", "") + ROW.rsplit(" ", 2)[0] + "\n" * 2)
+    (tmp_path / "tuning.txt").write_text(HEADER.replace(" v(tb14)", "") + ROW.rsplit(" ", 1)[0] + "\n" * 2)
     code, figures, err = run_post(capsys, tmp_path, "tuning")
     assert code == 1 and not figures
-    assert "tuning.txt has no column tb1" in err
+    assert "tuning.txt has no column tb14" in err
 
 
 def test_garbled_line(tmp_path, capsys):

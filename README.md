@@ -93,6 +93,54 @@ The whole sign-off run took 89 minutes on 8 cores (73 for the rows and 16
 for the planted fault, about 600 CPU-minutes), above the 45-minute aim. The longest runs are tuning (25 to 40 CPU-minutes), conversion,
 settling and start-up (20 to 30 each), and rejection (7 to 10 each, 30 runs).
 
+## Benches
+
+Each bench is a plain ngspice deck in bench/ that writes its waveforms, and
+`python3 -m isophase.post` turns them into figures. A ring's frequency comes
+from the crossings of every stage's output with its input, each stage timed
+over its own whole periods, and a window in which the stages do not switch
+in order (a ring with more than one edge) fails. Every plateau and final
+window is also measured in its two halves, and a measurement whose halves
+differ by more than a tenth of the band that its row is judged by fails
+instead of giving a figure.
+
+| Bench | Rows | Sampler | Span |
+|---|---|---|---|
+| tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
+| rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
+| settling | both range changes, wrong-sign codes | whole sampler, clocked | 3.0 µs |
+| power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
+| convert | conversion errors | whole sampler, clocked | 1.8 µs |
+| startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
+
+The tuning and rejection benches hold the sampler's clock low, and load each
+tap with bench/latch_load.sp instead of the whole sampler. It holds each
+latch's tail, input pair, kickback dummies and drain clears with the sizes of
+circuit/strongarm.sp, each latch with its own devices and so its own mismatch
+draw, and the sampler's clock buffer, whose drivers hold the inverted clock
+lines at the circuit's vdd. With the clock held the clears keep both input
+drains at vss, so the regenerative pair and the output latch never reach a
+tap. `make fixture-check` runs both benches with the latch load and with the
+whole held sampler at the three corners (rejection with two mismatch
+samples, tuning in both ranges) and compares each ring's frequency, K_VP,
+K_CM and the gain. In its run the frequencies agreed within 0.002% and K_VP,
+K_CM and the gain within 0.27%, and the same seed gave the same ring
+mismatch with either load.
+
+The clocked benches keep the whole sampler. The convert and settling benches
+write the 30 latch outputs with clk, rst_n and range, and the post script
+replays them through rtl/decoder.sv in Icarus (tb/decoder_replay.sv),
+digitised as ngspice's bridge does (0.6 V, the first time point past it,
+10 ps). Nothing analog reads the decoder in either bench. `make
+decoding-check` runs both benches with the decoder co-simulated through
+d_cosim and requires the replayed code and valid streams of the same run to
+equal the co-simulated ones, clock for clock.
+
+The rejection bench's floor is the largest drift of the frequency difference
+between the halves of a plateau. Where a supply or common-mode shift is below
+three times the floor, the bench prints the rejection that three times the
+floor would give, so PSRR and CMRR figures of that kind read "above N dB".
+
 ## Signal interface
 
 | Signal | Direction | Domain | Description |
@@ -119,13 +167,22 @@ settling and start-up (20 to 30 each), and rejection (7 to 10 each, 30 runs).
 
 ## Usage
 
-`make` builds the decoder for co-simulation, prints the sizing table from
+`make` builds the decoder for co-simulation and replay, prints the sizing table from
 `python3 -m isophase.sizing` and runs the conversion bench at the typical corner.
 `make sim BENCH=tuning CORNER=slow_cold` runs one bench at one corner.
 
 `make test` runs the Python tests and then `signoff run` on every configuration
 in signoff/, and prints signoff/pending. This is the command that CI runs
-through `.ci/run`.
+through `.ci/run`, which prints the elapsed minutes and the runs finished
+every 3 minutes, and at its end its wall time and the CPU-minutes of each
+bench at each corner (`python3 -m isophase.cputime build/signoff/*/`).
+
+These runs are made outside CI, each in its own folder under build/, with
+CORNERS or DECODING_CORNERS to narrow them: `make fixture-check` (the latch
+load against the whole held sampler), `make decoding-check` (the replayed
+decoder against the co-simulated one) and `make kv-sweep` (the tuning bench
+at nine levels in each range, which also prints whether both curves are
+monotonic). characterisation/ holds their configurations.
 
 The project needs these tools on the path: ngspice 45 with the kit's OSDI
 models, Icarus Verilog 13 with its ngspice bridge (ivlng), the PDK under
@@ -142,7 +199,9 @@ signoff/pending.
 | circuit/ | One SPICE subcircuit per block, with the reason for each size beside the device |
 | bench/ | Plain ngspice testbenches, one per group of rows |
 | rtl/ | The decoder and its co-simulation wrapper |
-| isophase/ | The sizing script and the measurements that the benches call |
+| tb/ | The decoder's replay testbench |
+| isophase/ | The sizing script, the measurements that the benches call, the replay, the bench variants and the CPU table |
+| characterisation/ | Configurations for runs outside CI |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
-| tests/ | Python tests, planted faults in tests/faults/ |
+| tests/ | Python tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | The design review and the design notes |
