@@ -18,9 +18,10 @@ Rn sign vinn 1k
 
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
-* The low-power segment keeps its 2 us, because after 1.3 us the change back to the
-* fast range settled in 155 ns instead of 170 ns at typical.
-Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 2303n 0 2303.05n {vdd})
+* The segments keep their lengths. With 303 ns before the first change the settling
+* to the fast range moved from 143 ns to 162 ns at slow_cold, and its final difference
+* by 0.4%, so the state at a change depends on the time spent before it.
+Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0 2623n 0 2623.05n {vdd})
 Rrange rangeo range 100
 
 * clock follows the range, 200 MHz or 25 MHz
@@ -45,9 +46,9 @@ Xload 0
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 3.0u
-meas tran vtail_min min v(xdut.vtail_fast) from=280n
-meas tran vtail_max max v(xdut.vtail_fast) from=280n
+tran 50p 3.3u
+meas tran vtail_min min v(xdut.vtail_fast) from=600n
+meas tran vtail_max max v(xdut.vtail_fast) from=600n
 let vtail_fast_swing_mv = (vtail_max - vtail_min) * 1000
 print vtail_fast_swing_mv
 let range = v(range)

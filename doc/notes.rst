@@ -155,3 +155,82 @@ Empty time reports
 Every deck ended with ``rusage totaltime``, which prints nothing in
 ngspice 45, so no log held a run's time. The decks now end with
 ``rusage totalcputime``, which prints the elapsed time of the run.
+
+Sign-off past the CI limit
+--------------------------
+
+The whole sign-off run took 89 minutes on 8 cores, about 600 CPU-minutes,
+against an aim of 30 minutes. The 570 devices of the held latches were three
+quarters of every held bench, the co-simulated decoder's 33 input bridges
+about 43% of a conversion run, and most windows were longer than their
+measurement needs. The held benches now load the taps with the latch load,
+the convert and settling benches replay the decoder after the run, and the
+tuning, rejection, power and start-up windows are cut to measured settling
+with a drift check on each. The table gives single `signoff sim` runs at
+slow_cold before and after, with the cores shared (about 8 to 24 runs on the
+8 cores before, about 12 after), so both columns overstate the CPU time of a
+run with a core of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, CPU-minutes
+     - After, CPU-minutes
+     - Span before and after
+   * - tuning
+     - 55.2
+     - 7.7
+     - 10.95 us, 6.6 us
+   * - rejection, one sample
+     - 10.6
+     - 2.6
+     - 1.65 us, 1.15 us
+   * - settling
+     - 50.5
+     - 23.7 (3.0 us)
+     - 3.3 us, 3.3 us
+   * - convert
+     - 45.3
+     - 17.8
+     - 2.0 us, 1.8 us
+   * - startup
+     - 21.7
+     - 14.1
+     - 1.4 us and 3 us, 1.0 us and 1.5 us
+   * - power, typical
+     - not run
+     - 4.2
+     - 2.6 us, 0.72 us
+
+The figures of these runs agree with the landed ones within each bench's
+resolution: at slow_cold the tuning bench gives 14.857 MHz against 14.854 MHz
+at the bottom of the fast range and 1.5491 MHz against 1.5490 MHz in the
+low-power range, and conversion gives 49.2 against 49.0 codes per volt with
+no error. The start-up figure changed with its measurement, as the entry
+above says.
+
+Settling segments
+-----------------
+
+The settling bench was first cut to 303 ns before the change to low power,
+1.3 us or 2 us of low power and 700 ns of fast range. At typical the change
+back to the fast range then settled in 155 ns after 1.3 us and 176 ns after
+2 us, against 170 ns with the landed segments, and at slow_cold in 162 ns
+against 143 ns, with a final difference 0.4% above the landed one. The state
+of the circuit at a range change depends on the time spent before it, so the
+bench keeps its landed segments of 623 ns, 2 us and 677 ns. The floating
+bottom plates of the load capacitors in the fast range are one path for such
+a memory, and no run has shown which path it is.
+
+Rings pulling near a 2:1 ratio
+------------------------------
+
+The nine-level tuning sweep at slow_cold stopped at +100 mV in the fast
+range, where ring A runs at 66.64 MHz and ring B at 33.36 MHz. Ring B's
+frequency moved by 0.2% within 150 ns (33.36, 33.38, 33.42, 33.35 and
+33.33 MHz in 50 ns bins), so the plateau failed its drift check and the sweep
+gave no figure at that corner. The rings are then close to a 2:1 ratio, where
+one can pull the other through the shared supply and bias, and no run has yet
+separated that from other causes. The tuning rows are taken at 0 and
++-200 mV, where no plateau drifted.

@@ -108,7 +108,7 @@ instead of giving a figure.
 |---|---|---|---|
 | tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
 | rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
-| settling | both range changes, wrong-sign codes | whole sampler, clocked | 3.0 µs |
+| settling | both range changes, wrong-sign codes | whole sampler, clocked | 3.3 µs |
 | power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
 | convert | conversion errors | whole sampler, clocked | 1.8 µs |
 | startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
