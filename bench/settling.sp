@@ -18,9 +18,7 @@ Rn sign vinn 1k
 
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
-* The segments keep their lengths. With 303 ns before the first change the settling
-* to the fast range moved from 143 ns to 162 ns at slow_cold, and its final difference
-* by 0.4%, so the state at a change depends on the time spent before it.
+* The segments keep their landed lengths, 623 ns, 2 us and 677 ns.
 Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0 2623n 0 2623.05n {vdd})
 Rrange rangeo range 100
 

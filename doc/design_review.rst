@@ -195,7 +195,9 @@ land. Each case below holds its test or run.
        and circuit/sampler.sp. ``make fixture-check`` runs rejection (two
        seeds) and tuning (both ranges) with the latch load and with the
        whole held sampler at the three corners and compares each ring's
-       frequency, K_VP, K_CM and the gain.
+       frequency, K_VP, K_CM and the gain. Its run on the schematic agreed
+       within 0.002% in frequency and 0.27% in K_VP, K_CM and gain at every
+       corner.
    * - K2
      - serious
      - Latch decisions decoded after the run with another threshold or
@@ -206,7 +208,9 @@ land. Each case below holds its test or run.
        the same rtl/decoder.sv in Icarus.
      - ``make decoding-check`` runs convert and settling with the decoder
        co-simulated and requires the replayed code and valid streams of the
-       same run to be equal, clock for clock.
+       same run to be equal, clock for clock. Its runs on the schematic at the
+       three corners found no clock that differs (360 clocks of convert and
+       250 or 310 of settling in each run).
    * - K3
      - serious
      - A trimmed window still holds part of a disturbance (the tail gate
@@ -232,7 +236,10 @@ land. Each case below holds its test or run.
        both curves are monotonic.
      - tests/test_measure.py (three-edge ring and a window shorter than a
        period, both must fail). ``make kv-sweep`` runs nine levels in each
-       range at the three corners.
+       range at the three corners. On the schematic both curves were
+       monotonic in both ranges at typical and fast_hot. At slow_cold the run
+       stopped at +100 mV in the fast range on a drifting plateau (design
+       notes, rings pulling near a 2:1 ratio), and gave no curve.
    * - K5
      - serious
      - Time limits set from typical runs fail rows at slow_cold, where a run

@@ -210,18 +210,20 @@ low-power range, and conversion gives 49.2 against 49.0 codes per volt with
 no error. The start-up figure changed with its measurement, as the entry
 above says.
 
-Settling segments
------------------
+Settling to the fast range from run to run
+------------------------------------------
 
-The settling bench was first cut to 303 ns before the change to low power,
-1.3 us or 2 us of low power and 700 ns of fast range. At typical the change
-back to the fast range then settled in 155 ns after 1.3 us and 176 ns after
-2 us, against 170 ns with the landed segments, and at slow_cold in 162 ns
-against 143 ns, with a final difference 0.4% above the landed one. The state
-of the circuit at a range change depends on the time spent before it, so the
-bench keeps its landed segments of 623 ns, 2 us and 677 ns. The floating
-bottom plates of the load capacitors in the fast range are one path for such
-a memory, and no run has shown which path it is.
+The settling time after the change back to the fast range moved by up to
+20 ns between runs that differed only in their segment lengths or in whether
+the decoder was co-simulated, whose bridges add time points to the analog
+solution. At typical it read 155 ns, 176 ns and 156 ns on the replayed bench
+(1.3 us or 2 us of low power, 303 ns or 623 ns before the first change)
+against 169 ns co-simulated, and at slow_cold 162 ns replayed against
+143 ns co-simulated. The exit from the 1% band lies on a slow tail, so small
+numerical differences move it. At slow_cold the rings run at 66.8 MHz and
+33.3 MHz after the change, near a 2:1 ratio (next entry), and the final
+difference moved by 0.4% between runs. The bench keeps its landed segments,
+and its settling figures are resolved to about 20 ns.
 
 Rings pulling near a 2:1 ratio
 ------------------------------
