@@ -248,3 +248,6 @@ land. Each case below holds its test or run.
        with the cores shared. The longest runs (settling, start-up) were
        cut first, and the planted fault runs the power bench, the shortest.
      - The CPU table that ``.ci/run`` prints at its end, and its wall time.
+       The whole run on a fresh clone took 40.4 minutes on 8 cores and
+       235.8 CPU-minutes, its longest run 25.8 minutes (settling at
+       slow_cold) against a limit of 50.

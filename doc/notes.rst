@@ -203,8 +203,57 @@ run with a core of its own.
      - 4.2
      - 2.6 us, 0.72 us
 
-The figures of these runs agree with the landed ones within each bench's
-resolution: at slow_cold the tuning bench gives 14.857 MHz against 14.854 MHz
+The whole sign-off run on a fresh clone then took 40.4 minutes on 8 cores
+and 235.8 CPU-minutes, read by ``.ci/run`` from the runs' logs (each run has
+a core of its own there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow_cold
+     - fast_hot
+     - Total
+   * - rejection, 10 samples each
+     - 20.7
+     - 22.8
+     - 21.2
+     - 64.7
+   * - tuning
+     - 6.5
+     - 7.4
+     - 6.4
+     - 20.3
+   * - settling
+     - 18.9
+     - 25.8
+     - 19.0
+     - 63.6
+   * - power
+     - 3.8
+     -
+     -
+     - 3.8
+   * - convert
+     - 11.6
+     - 16.7
+     - 12.6
+     - 40.9
+   * - startup
+     - 12.9
+     - 12.9
+     - 12.2
+     - 38.0
+   * - planted fault, power
+     - 4.5
+     -
+     -
+     - 4.5
+
+The settling bench is now the largest part, because its segments keep their
+landed lengths (next entry). The figures of these runs agree with
+the landed ones within each bench's resolution: at slow_cold the tuning bench gives 14.857 MHz against 14.854 MHz
 at the bottom of the fast range and 1.5491 MHz against 1.5490 MHz in the
 low-power range, and conversion gives 49.2 against 49.0 codes per volt with
 no error. The start-up figure changed with its measurement, as the entry

@@ -44,54 +44,81 @@ phase increments, D = ΔφA − ΔφB, in two's complement.
 
 ## Results
 
-Every figure below comes from `signoff run` and `signoff sim` runs of
-signoff/isophase.toml on the schematic (junction areas from the kit, wire
-loads estimated), at the typical (tt, 1.20 V, 27 °C), slow_cold (ss, 1.08 V,
-−40 °C, rppd and cap wcs) and fast_hot (ff, 1.32 V, 105 °C, rppd and cap bcs)
-corners. The rejection rows use 10 fixed-seed mismatch samples at each
-corner. Nothing is drawn yet, so no figure comes from an extracted layout.
+The figures below come from one whole `signoff run` of
+signoff/isophase.toml, the run that `.ci/run` makes, on a fresh clone of this
+version. Every figure is from the schematic (junction areas from the kit,
+wire loads estimated), at the typical (tt, 1.20 V, 27 °C), slow_cold (ss,
+1.08 V, −40 °C, rppd and cap wcs) and fast_hot (ff, 1.32 V, 105 °C, rppd and
+cap bcs) corners. The rejection rows use 10 fixed-seed mismatch samples at
+each corner. Nothing is drawn yet, so no figure comes from an extracted
+layout.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| PSRR, fast range | ≥ 40 dB | 71.3 dB | slow_cold | met (79.2 dB typical, 81.7 dB fast_hot) |
-| CMRR, fast range | ≥ 28 dB | 69.0 dB | slow_cold | met (70.2 dB typical, 71.9 dB fast_hot) |
-| Ring mismatch, one sigma | ≤ 2% | 0.58% | slow_cold | met (0.43% typical) |
-| Fast range, lowest frequency | ≥ 10 MHz | 14.9 MHz | slow_cold | met |
-| Fast range, highest frequency | ≤ 85 MHz | 78.0 MHz | typical | met |
-| Fast range, one-sided swing | ≥ 20 MHz | 21.3 MHz | fast_hot | met |
-| Low-power range, lowest frequency | ≥ 1.25 MHz | 1.55 MHz | slow_cold | met |
-| Low-power range, highest frequency | ≤ 10.6 MHz | 11.65 MHz | fast_hot | missed (9.30 MHz typical) |
-| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.75 MHz | slow_cold | met |
-| Settling, fast to low power | ≤ 200 ns | 239 ns | fast_hot | missed (166 ns typical) |
-| Settling, low power to fast | ≤ 200 ns | 174 ns | fast_hot | met |
-| Power, fast range | ≤ 2 mW | 0.774 mW | typical | met |
-| Power, low-power range | ≤ 0.3 mW | 0.166 mW | typical | met |
-| Conversion errors, typical and every corner | 0 | 0 | all three | met |
-| Start-up, worse range | ≤ 1000 ns | 926 ns | fast_hot | met |
-| SNDR (model), model agreement | | | | model not built yet |
-| Decoder bench, reset, slack, routing | | | | not built yet |
+| Row | Limit | Worst | Where | Other corners | Status |
+|---|---|---|---|---|---|
+| PSRR, fast range | ≥ 40 dB | above 64.4 dB | slow_cold | above 68.6 dB typical, above 78.1 dB fast_hot | met (stretch 50 dB met) |
+| CMRR, fast range | ≥ 28 dB | above 62.8 dB | slow_cold | above 67.1 dB typical, above 76.5 dB fast_hot | met |
+| Ring mismatch, one sigma | ≤ 2% | 0.54% | slow_cold | 0.43% typical | met |
+| Fast range, lowest frequency | ≥ 10 MHz | 14.86 MHz | slow_cold | 18.24 typical, 23.83 fast_hot | met |
+| Fast range, highest frequency | ≤ 85 MHz | 77.99 MHz | typical | 76.67 slow_cold, 77.45 fast_hot | met |
+| Fast range, one-sided swing | ≥ 20 MHz | 21.25 MHz | fast_hot | 23.91 typical, 25.06 slow_cold | met |
+| Low-power range, lowest frequency | ≥ 1.25 MHz | 1.549 MHz | slow_cold | 2.388 typical, 3.391 fast_hot | met |
+| Low-power range, highest frequency | ≤ 10.6 MHz | 11.65 MHz | fast_hot | 9.30 typical, 7.47 slow_cold | missed |
+| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.749 MHz | slow_cold | 3.159 typical, 3.661 fast_hot | met |
+| Settling, fast to low power | ≤ 200 ns | 243 ns | fast_hot | 161 typical, 75 slow_cold | missed |
+| Settling, low power to fast | ≤ 200 ns | 167 ns | fast_hot | 156 typical, 162 slow_cold | met |
+| Power, fast range | ≤ 2 mW | 0.774 mW | typical | | met |
+| Power, low-power range | ≤ 0.3 mW | 0.165 mW | typical | | met |
+| Conversion errors, typical and every corner | 0 | 0 | all three | | met |
+| Start-up, worse range | ≤ 1000 ns | 491 ns | fast_hot | 441 typical, 422 slow_cold | met |
+| SNDR (model), model agreement | | | | | model not built yet |
+| Decoder bench, reset, slack, routing | | | | | not built yet |
 
-The start-up figures and the rejection figures come from `signoff sim` runs
-made after the supply fixes in the design notes (a pad decoupling capacitor in
-the rejection bench, and the start-up clock 100 ns after the ramp). At
-slow_cold, 8 of the 10 rejection samples finished in that rerun, and the
-other 2 ran past their time limit on an overloaded machine, so the slow_cold
-rejection figures are from 8 samples. The other figures come from the whole
-`signoff run`. Other figures of the same runs:
-codes per volt 46.1 (typical) and 41.0 (fast_hot), supply sensitivity K_VP per
-ring 3.7 MHz/V (typical) and 6.9 MHz/V (slow_cold), gain of the frequency
-difference 310 MHz/V (typical), and a swing of the fast tail gate line after a
-range change of 106 mV (typical) to 129 mV (fast_hot).
+The rejection bench resolves a shift of the frequency difference down to
+three times its floor (see Benches), so a PSRR or CMRR figure of "above N dB"
+is that bound. In this run 24 of the 30 PSRR figures and 25 of the 30 CMRR
+figures were such bounds, and the lowest PSRR that the bench resolved was
+67.6 dB (slow_cold, sample 5). Other figures of the same run: codes per volt 46.1
+(typical), 49.2 (slow_cold) and 40.9 (fast_hot), supply sensitivity K_VP per
+ring 3.76 to 3.80 MHz/V (typical) and 6.99 to 7.18 MHz/V (slow_cold), gain
+of the frequency difference 310 MHz/V (typical), and a swing of the fast
+tail gate line after a range change of 88 mV (slow_cold) to 129 mV
+(fast_hot). The start-up figure is the first from the smoothed estimate (see
+the design notes); the first circuit's run read 926 ns at fast_hot from
+single estimates.
 
 The sizing script (`python3 -m isophase.sizing`) predicts the same
 frequencies within a few percent from the ring alone: 55.0 MHz at zero input
-against 54.0 MHz measured at typical, and a low-power top of 11.70 MHz
+against 54.1 MHz measured at typical, and a low-power top of 11.70 MHz
 against 11.65 MHz at fast_hot. Its PSRR and CMRR predictions, from the kit's
 mismatch only, are 74 dB and 71 dB worst of 10 at slow_cold.
 
-The whole sign-off run took 89 minutes on 8 cores (73 for the rows and 16
-for the planted fault, about 600 CPU-minutes), above the 45-minute aim. The longest runs are tuning (25 to 40 CPU-minutes), conversion,
-settling and start-up (20 to 30 each), and rejection (7 to 10 each, 30 runs).
+That run took 40.4 minutes of wall time on 8 cores, 235.8 CPU-minutes, as
+`.ci/run` printed it. The first circuit's benches had taken 89 minutes and
+about 600 CPU-minutes.
+
+| Bench | typical | slow_cold | fast_hot | Total |
+|---|---|---|---|---|
+| rejection (10 samples each) | 20.7 | 22.8 | 21.2 | 64.7 |
+| tuning | 6.5 | 7.4 | 6.4 | 20.3 |
+| settling | 18.9 | 25.8 | 19.0 | 63.6 |
+| power | 3.8 | | | 3.8 |
+| convert | 11.6 | 16.7 | 12.6 | 40.9 |
+| startup | 12.9 | 12.9 | 12.2 | 38.0 |
+| planted fault (power) | 4.5 | | | 4.5 |
+| all | | | | 235.8 |
+
+### Characterisation outside CI
+
+These runs were made once on the schematic, outside CI, and are not rows.
+`make fixture-check` found the latch load equal to the whole held sampler
+within 0.002% in every ring frequency and 0.27% in K_VP, K_CM and the gain
+at the three corners. `make decoding-check` found no clock at which the
+replayed decoder differs from the co-simulated one, in convert and settling
+at the three corners. `make kv-sweep` gave monotonic curves for both rings
+in both ranges at typical and fast_hot, and stopped at slow_cold at +100 mV
+in the fast range, where the rings run near a 2:1 ratio and ring B's
+frequency drifted by 0.2% within its plateau (design notes). That case is
+open in signoff/pending.
 
 ## Benches
 
