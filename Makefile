@@ -88,7 +88,15 @@ kv-sweep: build/variants/tuning_sweep.sp
 	grep -h "monotonic\|_min_mhz\|_max_mhz\|_swing_mhz" build/kv/*/spec/tuning_sweep/*/post.log; exit $$status
 
 # tests and sign-off
-test: rtl pytest signoff
+# The unit tests run beside the sign-off, sharing its cores, and their log
+# is printed after it.
+test: rtl
+	@mkdir -p build; \
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || { echo "pytest failed"; status=1; }; \
+	echo "pytest, run beside the sign-off:"; cat build/pytest.log; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests

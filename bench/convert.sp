@@ -9,9 +9,9 @@ Iref vdd iref 10u
 Rref vdd iref 10meg
 
 * input levels through 1 kOhm
-* Each level lasts 60 clocks, the 20 that the post skips and 40 that it averages.
+* Each level lasts 54 clocks, the 20 that the post skips and 34 that it averages.
 Vcm cm 0 0.8
-Vhalf half 0 PWL(0 -0.075 300n -0.075 301n -0.02 600n -0.02 601n -0.005 900n -0.005 901n 0.005 1200n 0.005 1201n 0.02 1500n 0.02 1501n 0.075 1800n 0.075)
+Vhalf half 0 PWL(0 -0.075 270n -0.075 271n -0.02 540n -0.02 541n -0.005 810n -0.005 811n 0.005 1080n 0.005 1081n 0.02 1350n 0.02 1351n 0.075 1620n 0.075)
 Ep sigp cm half 0 1
 En sign cm half 0 -1
 Rp sigp vinp 1k
@@ -39,7 +39,7 @@ Xload 0
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 1800n
+tran 50p 1620n
 let vdiff = v(sigp) - v(sign)
 let clk = v(clk)
 set wr_singlescale

@@ -18,8 +18,11 @@ Rn sign vinn 1k
 
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
-* The segments keep their landed lengths, 623 ns, 2 us and 677 ns.
-Vrange rangeo 0 PWL(0 {vdd} 623n {vdd} 623.05n 0 2623n 0 2623.05n {vdd})
+* The segments last 303 ns, 2 us and 677 ns. The first holds the start from the
+* operating point; the low-power and last segments keep their landed lengths, since
+* 1.36 us of low power or 517 ns after the change to fast left the fast final
+* window drifting by more than a tenth of its band (design notes).
+Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 2303n 0 2303.05n {vdd})
 Rrange rangeo range 100
 
 * clock follows the range, 200 MHz or 25 MHz
@@ -44,9 +47,9 @@ Xload 0
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 3.3u
-meas tran vtail_min min v(xdut.vtail_fast) from=600n
-meas tran vtail_max max v(xdut.vtail_fast) from=600n
+tran 50p 2.98u
+meas tran vtail_min min v(xdut.vtail_fast) from=280n
+meas tran vtail_max max v(xdut.vtail_fast) from=280n
 let vtail_fast_swing_mv = (vtail_max - vtail_min) * 1000
 print vtail_fast_swing_mv
 let range = v(range)

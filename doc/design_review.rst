@@ -210,7 +210,10 @@ land. Each case below holds its test or run.
        co-simulated and requires the replayed code and valid streams of the
        same run to be equal, clock for clock. Its runs on the schematic at the
        three corners found no clock that differs (360 clocks of convert and
-       250 or 310 of settling in each run).
+       250 or 310 of settling in each run). Those runs were made on the
+       1.8 us convert and 3.3 us settling benches; the shorter benches that
+       followed (design notes, sign-off past an hour on a slower machine)
+       have not been compared again.
    * - K3
      - serious
      - A trimmed window still holds part of a disturbance (the tail gate

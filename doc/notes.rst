@@ -285,3 +285,35 @@ gave no figure at that corner. The rings are then close to a 2:1 ratio, where
 one can pull the other through the shared supply and bias, and no run has yet
 separated that from other causes. The tuning rows are taken at 0 and
 +-200 mV, where no plateau drifted.
+
+Sign-off past an hour on a slower machine
+-----------------------------------------
+
+The same benches, rerun whole on a fresh clone on a later machine (8 cores of
+a 2.0 GHz AMD EPYC with 8 MB of shared L3 cache), took 65.7 minutes and
+420.6 CPU-minutes against 40.4 minutes and 235.8 CPU-minutes before. The
+planted-fault run, the power bench alone on the machine, took 5.0
+CPU-minutes, and the same bench 7.0 with eight runs sharing the cores, so
+the runs slow each other by about 40% there. Signoff starts the runs in the
+order of the specification's rows, so the 30 short rejection runs go first
+and the settling, conversion and start-up runs last; settling started 16
+minutes in and start-up at fast_hot 39 minutes in. The cuts:
+
+- settling: the low-power segment from 2 us to 1.36 us, which still holds
+  the slowest settling seen (243 ns) and its 1 us final window, and the
+  first segment from 623 ns to 303 ns, since the bench starts from the
+  operating point and the start-up from the supply ramp is the start-up
+  bench's. The last segment keeps its 677 ns: with 517 ns the fast final
+  window drifted by 37.4 kHz at typical and 56.0 kHz at fast_hot, more than
+  a tenth of the 1% band (31 kHz and 27 kHz), and the bench gave no figure.
+- convert: each level from 60 to 54 clocks, 20 skipped and 34 averaged.
+- start-up: the fast run from 1.0 us to 0.8 us and the low-power run from
+  1.5 us to 1.3 us with a 600 ns final window, so the bench resolves a
+  start-up of up to 460 ns in the fast range and 610 ns in low power from
+  the supply's 90% point (the worst seen are 344 ns and 491 ns).
+- the unit tests run beside the sign-off instead of before it.
+
+A first rejection plateau of 180 ns instead of 250 ns was tried and
+dropped: the rings are still settling from the operating point then, so
+each K_VP read 1% to 1.5% higher and some floors doubled (1.87 kHz against
+0.92 kHz at typical, first sample).

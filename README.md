@@ -114,7 +114,9 @@ These runs were made once on the schematic, outside CI, and are not rows.
 within 0.002% in every ring frequency and 0.27% in K_VP, K_CM and the gain
 at the three corners. `make decoding-check` found no clock at which the
 replayed decoder differs from the co-simulated one, in convert and settling
-at the three corners. `make kv-sweep` gave monotonic curves for both rings
+at the three corners; that run was made on the longer convert (1.8 µs) and
+settling (3.3 µs) benches, before their last cut, and has not been repeated
+since, while the replay itself has not changed. `make kv-sweep` gave monotonic curves for both rings
 in both ranges at typical and fast_hot, and stopped at slow_cold at +100 mV
 in the fast range, where the rings run near a 2:1 ratio and ring B's
 frequency drifted by 0.2% within its plateau (design notes). That case is
@@ -135,10 +137,10 @@ instead of giving a figure.
 |---|---|---|---|
 | tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
 | rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
-| settling | both range changes, wrong-sign codes | whole sampler, clocked | 3.3 µs |
+| settling | both range changes, wrong-sign codes | whole sampler, clocked | 2.34 µs |
 | power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
-| convert | conversion errors | whole sampler, clocked | 1.8 µs |
-| startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
+| convert | conversion errors | whole sampler, clocked | 1.62 µs |
+| startup | start-up time in both ranges | whole sampler, clocked | 0.8 µs and 1.3 µs |
 
 The tuning and rejection benches hold the sampler's clock low, and load each
 tap with bench/latch_load.sp instead of the whole sampler. It holds each
@@ -198,8 +200,8 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 `python3 -m isophase.sizing` and runs the conversion bench at the typical corner.
 `make sim BENCH=tuning CORNER=slow_cold` runs one bench at one corner.
 
-`make test` runs the Python tests and then `signoff run` on every configuration
-in signoff/, and prints signoff/pending. This is the command that CI runs
+`make test` runs `signoff run` on every configuration in signoff/ with the
+Python tests beside it, prints signoff/pending and then the tests' log. This is the command that CI runs
 through `.ci/run`, which prints the elapsed minutes and the runs finished
 every 3 minutes, and at its end its wall time and the CPU-minutes of each
 bench at each corner (`python3 -m isophase.cputime build/signoff/*/`).
