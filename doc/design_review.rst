@@ -253,4 +253,8 @@ land. Each case below holds its test or run.
      - The CPU table that ``.ci/run`` prints at its end, and its wall time.
        The whole run on a fresh clone took 40.4 minutes on 8 cores and
        235.8 CPU-minutes, its longest run 25.8 minutes (settling at
-       slow_cold) against a limit of 50.
+       slow_cold) against a limit of 50. On a slower machine the same run
+       took 65.7 minutes; after the settling, conversion and start-up
+       benches were shortened it took 58.9 minutes and 370.3 CPU-minutes,
+       its longest run 36.1 minutes (settling at slow_cold), and each time
+       limit was set again to about twice the slowest run there.

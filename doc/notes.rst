@@ -299,13 +299,19 @@ order of the specification's rows, so the 30 short rejection runs go first
 and the settling, conversion and start-up runs last; settling started 16
 minutes in and start-up at fast_hot 39 minutes in. The cuts:
 
-- settling: the low-power segment from 2 us to 1.36 us, which still holds
-  the slowest settling seen (243 ns) and its 1 us final window, and the
-  first segment from 623 ns to 303 ns, since the bench starts from the
-  operating point and the start-up from the supply ramp is the start-up
-  bench's. The last segment keeps its 677 ns: with 517 ns the fast final
+- settling: the first segment from 623 ns to 303 ns, since the bench starts
+  from the operating point and the start-up from the supply ramp is the
+  start-up bench's. The low-power segment keeps its 2 us and the last
+  segment its 677 ns. With 517 ns after the change to fast, the fast final
   window drifted by 37.4 kHz at typical and 56.0 kHz at fast_hot, more than
   a tenth of the 1% band (31 kHz and 27 kHz), and the bench gave no figure.
+  With 1.36 us of low power and 677 ns after the change, typical and
+  fast_hot gave figures within 11 ns of the landed ones (147 ns and 177 ns
+  to fast, 165 ns and 235 ns to low power), but at slow_cold the fast final
+  window drifted by 65.6 kHz against 33 kHz: ring A was still falling, from
+  66.98 MHz to 66.73 MHz over 300 ns, with ring B near half of it. How
+  long the circuit stayed in low power thus moves the end of the settling
+  back to fast; signoff/pending keeps that open.
 - convert: each level from 60 to 54 clocks, 20 skipped and 34 averaged.
 - start-up: the fast run from 1.0 us to 0.8 us and the low-power run from
   1.5 us to 1.3 us with a 600 ns final window, so the bench resolves a
@@ -317,3 +323,11 @@ A first rejection plateau of 180 ns instead of 250 ns was tried and
 dropped: the rings are still settling from the operating point then, so
 each K_VP read 1% to 1.5% higher and some floors doubled (1.87 kHz against
 0.92 kHz at typical, first sample).
+
+The whole sign-off run on a fresh clone with these cuts took 58.9 minutes on
+the same machine and 370.3 CPU-minutes (rejection 119.4, settling 91.9,
+convert 59.6, startup 51.8, tuning 35.1, power 5.9, planted fault 6.6), and
+met the same 14 rows. Its settling figures moved within the bench's 20 ns
+resolution (to fast 176, 162 and 171 ns against 156, 162 and 167 ns; to low
+power 165, 90 and 234 ns against 161, 75 and 243 ns, at typical, slow_cold
+and fast_hot), start-up by under 2 ns, and codes per volt by under 0.4%.

@@ -64,12 +64,12 @@ layout.
 | Low-power range, lowest frequency | ≥ 1.25 MHz | 1.549 MHz | slow_cold | 2.388 typical, 3.391 fast_hot | met |
 | Low-power range, highest frequency | ≤ 10.6 MHz | 11.65 MHz | fast_hot | 9.30 typical, 7.47 slow_cold | missed |
 | Low-power range, one-sided swing | ≥ 2.5 MHz | 2.749 MHz | slow_cold | 3.159 typical, 3.661 fast_hot | met |
-| Settling, fast to low power | ≤ 200 ns | 243 ns | fast_hot | 161 typical, 75 slow_cold | missed |
-| Settling, low power to fast | ≤ 200 ns | 167 ns | fast_hot | 156 typical, 162 slow_cold | met |
+| Settling, fast to low power | ≤ 200 ns | 234 ns | fast_hot | 165 typical, 90 slow_cold | missed |
+| Settling, low power to fast | ≤ 200 ns | 176 ns | typical | 162 slow_cold, 171 fast_hot | met |
 | Power, fast range | ≤ 2 mW | 0.774 mW | typical | | met |
 | Power, low-power range | ≤ 0.3 mW | 0.165 mW | typical | | met |
 | Conversion errors, typical and every corner | 0 | 0 | all three | | met |
-| Start-up, worse range | ≤ 1000 ns | 491 ns | fast_hot | 441 typical, 422 slow_cold | met |
+| Start-up, worse range | ≤ 1000 ns | 489 ns | fast_hot | 440 typical, 422 slow_cold | met |
 | SNDR (model), model agreement | | | | | model not built yet |
 | Decoder bench, reset, slack, routing | | | | | not built yet |
 
@@ -92,20 +92,26 @@ against 54.1 MHz measured at typical, and a low-power top of 11.70 MHz
 against 11.65 MHz at fast_hot. Its PSRR and CMRR predictions, from the kit's
 mismatch only, are 74 dB and 71 dB worst of 10 at slow_cold.
 
-That run took 40.4 minutes of wall time on 8 cores, 235.8 CPU-minutes, as
-`.ci/run` printed it. The first circuit's benches had taken 89 minutes and
-about 600 CPU-minutes.
+The settling, conversion and start-up figures come from a later whole run
+of this version's shorter benches (design notes, sign-off past an hour on a
+slower machine), on a fresh clone, with the other rows' benches unchanged;
+it met the same 14 rows. It took 58.9 minutes of wall time on 8 cores of a
+2.0 GHz AMD EPYC and 370.3 CPU-minutes, as `.ci/run` printed it. The same
+benches before the cut took 65.7 minutes and 420.6 CPU-minutes on that
+machine, and 40.4 minutes and 235.8 CPU-minutes on an earlier, faster one;
+the first circuit's benches had taken 89 minutes and about 600 CPU-minutes
+there.
 
 | Bench | typical | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| rejection (10 samples each) | 20.7 | 22.8 | 21.2 | 64.7 |
-| tuning | 6.5 | 7.4 | 6.4 | 20.3 |
-| settling | 18.9 | 25.8 | 19.0 | 63.6 |
-| power | 3.8 | | | 3.8 |
-| convert | 11.6 | 16.7 | 12.6 | 40.9 |
-| startup | 12.9 | 12.9 | 12.2 | 38.0 |
-| planted fault (power) | 4.5 | | | 4.5 |
-| all | | | | 235.8 |
+| rejection (10 samples each) | 38.3 | 41.8 | 39.3 | 119.4 |
+| tuning | 11.1 | 13.1 | 10.9 | 35.1 |
+| settling | 27.5 | 36.1 | 28.3 | 91.9 |
+| power | 5.9 | | | 5.9 |
+| convert | 17.5 | 23.7 | 18.5 | 59.6 |
+| startup | 18.0 | 17.3 | 16.4 | 51.8 |
+| planted fault (power) | 6.6 | | | 6.6 |
+| all | | | | 370.3 |
 
 ### Characterisation outside CI
 
@@ -137,7 +143,7 @@ instead of giving a figure.
 |---|---|---|---|
 | tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
 | rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
-| settling | both range changes, wrong-sign codes | whole sampler, clocked | 2.34 µs |
+| settling | both range changes, wrong-sign codes | whole sampler, clocked | 2.98 µs |
 | power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
 | convert | conversion errors | whole sampler, clocked | 1.62 µs |
 | startup | start-up time in both ranges | whole sampler, clocked | 0.8 µs and 1.3 µs |
