@@ -18,11 +18,11 @@ Rn sign vinn 1k
 
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
-* The segments last 303 ns, 2 us and 677 ns. The first holds the start from the
-* operating point; the low-power and last segments keep their landed lengths, since
-* 1.36 us of low power or 517 ns after the change to fast left the fast final
-* window drifting by more than a tenth of its band (design notes).
-Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 2303n 0 2303.05n {vdd})
+* The segments last 303 ns, 1.3 us and 450 ns: the first holds the start from the
+* operating point, the low-power one its settling, the slow ring's creep at fast_hot
+* (design notes) and a 600 ns final window, the last its settling and a 300 ns
+* final window.
+Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 1603n 0 1603.05n {vdd})
 Rrange rangeo range 100
 
 * clock follows the range, 200 MHz or 25 MHz
@@ -43,15 +43,19 @@ Xload 0
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 decoder_loads
 
 .ic v(xdut.ta0)=0 v(xdut.tb0)=0
-.save v(range) v(clk) v(rst_n) v(xdut.vtail_fast) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
+.save v(range) v(clk) v(rst_n) v(xdut.vtail_fast) v(xdut.vtail_low) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 2.98u
+tran 50p 2.053u
 meas tran vtail_min min v(xdut.vtail_fast) from=280n
 meas tran vtail_max max v(xdut.vtail_fast) from=280n
 let vtail_fast_swing_mv = (vtail_max - vtail_min) * 1000
 print vtail_fast_swing_mv
+meas tran vtail_low_min min v(xdut.vtail_low) from=280n
+meas tran vtail_low_max max v(xdut.vtail_low) from=280n
+let vtail_low_swing_mv = (vtail_low_max - vtail_low_min) * 1000
+print vtail_low_swing_mv
 let range = v(range)
 let clk = v(clk)
 let ta0 = v(xdut.ta0)

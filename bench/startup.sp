@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 
 * power up in the fast range
-tran 50p 0.8u uic
+tran 50p 1.0u uic
 let vdd = v(vdds)
 let ta0 = v(xdut.ta0)
 let ta1 = v(xdut.ta1)
@@ -82,7 +82,7 @@ wrdata startup_fast.txt vdd
 alterparam range_level = 0
 alterparam clock_period = 40n
 reset
-tran 50p 1.3u uic
+tran 50p 1.5u uic
 let vdd = v(vdds)
 let ta0 = v(xdut.ta0)
 let ta1 = v(xdut.ta1)

@@ -13,6 +13,12 @@ XRl iref vtail_low vss rppd w=0.5u l=19u  ; 10 kOhm, 30 ns with the low-power ta
 Xwf vtail_fast vss cparasitic c=20f  ; wire estimate to the tails
 Xwl vtail_low vss cparasitic c=20f  ; wire estimate to the tails
 
+* charge cancel on the fast tail line
+* When the range goes to low power, the fast tail switches turn off and pull
+* charge out of vtail_fast through the tails' gate-drain overlap, while sel_low
+* rises. This gate, with source and drain on sel_low, puts back about that charge.
+XMkc sel_low vtail_fast sel_low vss sg13_lv_nmos w=48u l=4u ng=4  ; gate area set by the kick seen on vtail_fast at typical
+
 * range buffer
 XMi1p rangeb range vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMi1n rangeb range vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -8,9 +8,9 @@
 Xgm vdd vss vinp vinn vtail_fast vtail_low sel_fast rail_a rail_b transconductor
 
 * ring A
-Xa rail_a vss sel_low ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ring
+Xa rail_a vss sel_low sel_fast ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ring
 
 * ring B
-Xb rail_b vss sel_low tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 ring
+Xb rail_b vss sel_low sel_fast tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 ring
 
 .ends

@@ -34,20 +34,26 @@ Plan findings
      - Low-power range at fast_hot. Dividing the ring current by 11 leaves
        the rail mostly threshold, so the top frequency passes 10.6 MHz and
        the slow_cold swing falls below 2.5 MHz.
-     - The current is divided by 4 and a cap_cmim load is switched onto every
-       stage. The ring devices use 0.5 um channels, which hold the frequency
-       spread at fixed current to about 1.04 between slow_cold and fast_hot.
+     - The current is divided by 4 and a load is switched onto every stage.
+       The ring devices use 0.5 um channels, which hold the fast ring's
+       frequency spread at fixed current to 1.03 over the corners and
+       crossings. The low-power ring's spread was 1.51 with a cap_cmim load;
+       its load is now the gate of a 17 um/5 um nmos, whose threshold
+       follows the ring's, and the spread is 1.07 (sizing script).
      - Tuning bench at the three corners. The crossings run is not made yet.
    * - R3
      - serious
      - Low power to fast, slow_cold. Grounded fast tail gates share charge
        with the bias diode on reconnection and recharge from 10 uA for over
        100 ns.
-     - The tail gate lines never move. An NMOS switch in series with each
-       fast tail, driven by sel_fast, turns the fast slice off.
+     - An NMOS switch in series with each fast tail, driven by sel_fast,
+       turns the fast slice off, and a charge-cancel gate on sel_low puts
+       back the charge that the opened tails pull from vtail_fast. The tail
+       gate lines are not still: vtail_fast moved by 106 mV to 129 mV at a
+       range change before the cancel gate, and still shows a spike under
+       1 ns (design notes, tail line kick at a range change).
      - Settling bench, both directions, printing the swing of vtail_fast
-       after the toggles. The line still moves by 106 mV at typical,
-       because the opened tails fall into triode (see the design notes).
+       and vtail_low after the toggles.
    * - R4
      - serious
      - Fast to low power, +100 mV. The difference steps about 7 to 1, and
@@ -62,7 +68,9 @@ Plan findings
        the first slow clocks the rings still run fast, wrap modulo 30 and
        give a code of the wrong sign while valid is high.
      - The decoder synchronises range and holds valid low, with the code at
-       0, for 8 clocks after every change.
+       0, for 8 clocks after the synchronised range changes. Valid stays
+       high for the two clocks of the synchroniser (finding C4 of the first
+       circuit review, open).
      - Settling bench with the decoder in co-simulation, printing
        wrong_sign_codes. The decoder's own self-checking bench is not built
        yet.
@@ -93,13 +101,15 @@ Plan findings
        measured time is in its minutes setting.
      - Timed signoff sim runs, and the wall time of a whole sign-off run:
        73 minutes for the rows and 16 more for the fault, on 8 cores.
-       That is above the 45-minute aim.
+       That is above the aim of 30 minutes and the 45 allowed.
    * - R9
      - minor
      - slow_cold, +200 mV, supply 1.05 V. The input device on the high pin
        sits at the edge of saturation.
      - The tune mirror diode is sized for a low V_SG, and the sizing script
-       prints the saturation margin of every signal-path device.
+       prints the saturation margin of every signal-path device. The pair is
+       not saturated at full scale on a low supply (finding C1 of the first
+       circuit review, open).
      - Sizing script margin table.
    * - R10
      - minor
@@ -164,6 +174,115 @@ Second review
        yet.
      - The two runs above, once, outside CI. The rejection rows themselves
        are at zero input with the clock held.
+
+First circuit review
+--------------------
+
+The first circuit was read as landed (a whole clean-clone sign-off run, the
+netlists, the decks and the sizing script's stored operating points). The
+first five cases come from that run, C1 to C9 from the netlists. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - The low-power ring runs near threshold, so its frequency at fixed
+       current spreads 1.51 times over the corners; low_power_highest read
+       11.65 MHz at fast_hot and settle_to_low_power 239 ns.
+     - Each stage's load is the gate of a 17 um/5 um nmos behind a series
+       switch, held at vss in the fast range; a charge-cancel gate on the
+       fast tail line (design notes). Spread 1.07 by the sizing script.
+     - Tuning and settling rows at the three corners: 9.71 MHz at fast_hot
+       and at most 152 ns (one ``signoff sim`` run at each corner). The
+       crossings are not run yet.
+   * - L2
+     - serious
+     - The specification names a cascoded-mirror bias; the tail gate lines
+       come straight from the reference diode.
+     - Open: no cascoded form has been built or simulated yet.
+     - signoff/pending, bias_cascode.
+   * - L3
+     - serious
+     - The fast tail gate line moved 106 mV to 129 mV at a range change.
+     - A charge-cancel gate on sel_low. A spike of 50 mV to 70 mV under 1 ns
+       remains, back within 3 mV after 3 ns, against 20 mV.
+     - Settling bench, vtail_fast_swing_mv and vtail_low_swing_mv.
+       Open in signoff/pending, tail_line_swing.
+   * - L4
+     - serious
+     - A ring started with three edges keeps them.
+     - Open.
+     - signoff/pending, three_edge_startup.
+   * - L5
+     - serious
+     - PSRR away from zero input: 42.2 dB at -66 mV.
+     - Open: the rejection bench over the input range is not run yet.
+     - Not run yet.
+   * - C1
+     - serious
+     - The input pairs leave saturation at +200 mV on a low supply.
+     - Open.
+     - signoff/pending, pair_headroom.
+   * - C2
+     - serious
+     - PSRR and CMRR only at zero input; the tune mirror outputs have
+       85 kOhm, not the planned 200 kOhm.
+     - Open.
+     - Not run yet.
+   * - C3
+     - serious
+     - The conversion rows judge only the fast range within +-150 mV.
+     - Open.
+     - Not built yet.
+   * - C4
+     - serious
+     - valid stays high for the two synchroniser clocks after a range change
+       and returns before the difference has settled.
+     - Open.
+     - signoff/pending, valid_after_range_change.
+   * - C5
+     - minor
+     - The load bottom plates float in the fast range; a change to low power
+       dumps each high tap onto its load.
+     - The loads' gates are held at vss in the fast range by a 0.3 um nmos
+       each, so the change to low power always starts from 0 V.
+     - Settling bench at the three corners: one edge in each ring after the
+       change (the frequency measurement fails on more than one), no
+       wrong-sign code. The floating plates had also made the settling to
+       fast slow and history dependent (design notes).
+   * - C6
+     - minor
+     - A rejection plateau resolves no figure above about 60 dB.
+     - The bench prints its floor and figures below three times the floor
+       are printed as that bound (sign-off cost review, K3).
+     - tests/test_post.py, and the README's "above N dB".
+   * - C7
+     - minor
+     - Every bench feeds an ideal 10 uA reference with 10 MOhm to vdd.
+     - Open: the 1 MOhm run is not made yet.
+     - Not run yet.
+   * - C8
+     - minor
+     - The tail-line kick also reaches vtail_low.
+     - The settling bench saves vtail_low and prints its swing: 2.3 mV to
+       3.9 mV.
+     - Settling bench, vtail_low_swing_mv.
+   * - C9
+     - documents
+     - README and review statements disagreed with the files.
+     - Corrected: the spreads in R2, the tail lines in R3, valid after a
+       change in R5 and the README, the CI aim in R8, the pair's saturation
+       in R9 and the mirror diode's comment, and the .ic statement in the
+       design notes.
+     - Reading.
 
 Sign-off cost review
 --------------------

@@ -54,8 +54,9 @@ Operating point of the ring
 
 An operating point of the ring alone took 12 minutes of Newton iterations,
 because the DC solution of an odd ring is its metastable midpoint. The
-benches set one tap of each ring with .ic, which gives a quick operating
-point and starts the ring.
+held-clock, conversion, settling and power benches set one tap of each ring
+with .ic, which gives a quick operating point and starts the ring. The
+start-up bench ramps the supply from zero with uic and sets no tap.
 
 Simulation time of the sampler
 ------------------------------
@@ -331,3 +332,75 @@ met the same 14 rows. Its settling figures moved within the bench's 20 ns
 resolution (to fast 176, 162 and 171 ns against 156, 162 and 167 ns; to low
 power 165, 90 and 234 ns against 161, 75 and 243 ns, at typical, slow_cold
 and fast_hot), start-up by under 2 ns, and codes per volt by under 0.4%.
+
+Low-power range spread over the corners
+---------------------------------------
+
+With a 600 fF cap_cmim on every stage, the low-power ring's frequency at
+36 uA spread 1.51 times between slow_cold and fast_hot, because its rail
+(0.35 V to 0.52 V) is mostly threshold. The whole sign-off run put the
+low-power top at 11.65 MHz at fast_hot against at most 10.6 MHz. Each
+stage's load is now the gate of a 17 um/5 um nmos behind a 4 um series
+switch on sel_low. Its inversion charge follows the same threshold as the
+ring's, so where the rail is low the load is smaller. The sizing script
+gives a spread of 1.07 over the corners and crossings and a largest
+decoder increment of 11.7 against 14.0 before, and the tuning bench gives
+2.67 MHz to 9.24 MHz at typical, 2.04 MHz to 9.04 MHz at slow_cold and
+3.15 MHz to 9.71 MHz at fast_hot, each swing 2.84 MHz or more (schematic,
+one ``signoff sim`` run at each corner). These were tried first:
+
+- the load nmos with its gate on the tap and its channel switched: its
+  depletion charge loaded the fast ring too, 53.1 MHz fell to 37.2 MHz;
+- the load gates left floating in the fast range: the operating point at
+  slow_cold did not converge;
+- a 20 um/5 um load: 2.52 MHz of swing at fast_hot, with no margin.
+
+A 0.3 um nmos on sel_fast holds each load gate at vss in the fast range, so
+no load node floats (finding C5 of the first circuit review).
+
+Floating load plates and the settling history
+---------------------------------------------
+
+With the cap_cmim loads, each bottom plate floated in the fast range behind
+its open switch. After a change back to fast the plates kept drifting with
+the tap's charge, so the fast final window drifted by more than a tenth of
+its band when the low-power segment was cut to 1.36 us, and the settling to
+fast read 156 ns to 176 ns. With the plates held at vss the change to fast
+settles in 24 ns, 19 ns and 27 ns (typical, slow_cold, fast_hot), and a
+1 us low-power segment gave the same figures at slow_cold as 2 us, so the
+settling bench now lasts 2.05 us instead of 2.98 us. At fast_hot the slower
+ring in low power still creeps up by about 3 kHz per 100 ns 600 ns after the
+change (5.086 MHz to 5.102 MHz from 600 ns to 1100 ns), and a 600 ns final
+window ending 1 us after the change drifted by 3.8 kHz against 3.5 kHz; the
+low-power segment is 1.3 us for that reason. Its cause, most likely the
+tune mirror gate at the lowest current, is not yet shown.
+
+Tail line charge cancel
+-----------------------
+
+The nmos loads add their switches' gate charge to the range change, and
+without a remedy settle_to_low_power read 259 ns at typical and 318 ns at
+fast_hot. A 48 um/4 um nmos gate on vtail_fast, with its source and drain on
+sel_low, puts back the charge that the opened fast tails pull from the line
+when sel_low rises. Settling to low power now reads 152 ns, 144 ns and
+138 ns at typical, slow_cold and fast_hot, and vtail_low moves by 2.3 mV to
+3.9 mV. vtail_fast still shows a spike under 1 ns of 50 mV to 70 mV and is
+back within 3 mV after 3 ns, so it misses the 20 mV of the first circuit
+review (signoff/pending). Two other cancel drivers were tried on the core and
+bias alone at typical: a weak pmos inverter driven by sel_fast gave 8 mV at
+the change to low power but 61 mV to 66 mV at the change to fast, and a 4 um
+nmos driven by range gave +37 mV and -26 mV. The cancel gate's 2 pF also
+slows the fast tail line at power-up, so the fast start-up run is 1.0 us
+again, and the low-power run 1.5 us, because at fast_hot a 1.3 us run left
+the final window drifting by 0.116% against 0.1%.
+
+Looser tolerances
+-----------------
+
+A rejection run with abstol=1e-9 and vntol=1e-5 beside the landed reltol
+took 3% to 5% less CPU time than with the defaults (two samples at typical
+and at slow_cold, eight runs sharing the cores), moved K_VP by under 0.2%
+and the mismatch by under 0.5%, but moved each floor: 0.40 kHz to 0.46 kHz
+against 0.92 kHz to 1.18 kHz at typical, 3.49 kHz against 1.09 kHz to
+1.47 kHz at slow_cold. The saving does not pay for a floor that moves with
+the tolerances, and the defaults stay.

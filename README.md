@@ -13,7 +13,7 @@ and CMRR*, Section IV).
  vinp ─┐   ┌─────────────── core ────────────────────────┐
  vinn ─┼──►│ transconductor ─► tune mirror A ─► ring A   │─ ta[14:0] ─┐
        │   │ fast and low      ─► tune mirror B ─► ring B │─ tb[14:0] ─┤
-       │   │ slices, rppd R_D     (switched cap_cmim)     │            ▼
+       │   │ slices, rppd R_D     (switched gate loads)   │            ▼
  iref ─┼──►└──────────▲───────────────────▲───────────────┘   sampler (30 StrongARM
 range ─┴──► bias ─────┘ vtail_fast/low    │ sel_low                  latches, clock buffer)
             (reference diode, range buffer: sel_fast, sel_low)         │ sa, sb
@@ -143,10 +143,10 @@ instead of giving a figure.
 |---|---|---|---|
 | tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
 | rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
-| settling | both range changes, wrong-sign codes | whole sampler, clocked | 2.98 µs |
+| settling | both range changes, wrong-sign codes, swing of both tail gate lines | whole sampler, clocked | 2.05 µs |
 | power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
 | convert | conversion errors | whole sampler, clocked | 1.62 µs |
-| startup | start-up time in both ranges | whole sampler, clocked | 0.8 µs and 1.3 µs |
+| startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
 
 The tuning and rejection benches hold the sampler's clock low, and load each
 tap with bench/latch_load.sp instead of the whole sampler. It holds each
@@ -187,13 +187,13 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 | clk | input | digital | sample clock, 200 MHz or 25 MHz |
 | rst_n | input | digital | decoder reset, active low |
 | code[5:0] | output | digital | D = ΔφA − ΔφB, one per clock, three clocks after the sample |
-| valid | output | digital | low after reset and for 8 clocks after a range change |
+| valid | output | digital | low after reset, and for 8 clocks once the synchronised range has changed; high for the two clocks of the range synchroniser (open, see signoff/pending) |
 
 | Block | File | Subcircuit ports |
 |---|---|---|
 | bias | circuit/bias.sp | vdd vss iref range vtail_fast vtail_low sel_fast sel_low |
 | transconductor | circuit/transconductor.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast rail_a rail_b |
-| ring | circuit/ring.sp | rail vss sel_low t0 … t14 |
+| ring | circuit/ring.sp | rail vss sel_low sel_fast t0 … t14 |
 | core | circuit/core.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast sel_low ta0 … ta14 tb0 … tb14 |
 | strongarm | circuit/strongarm.sp | vdd vss clk inp inn q qb |
 | sampler | circuit/sampler.sp | vdd vss clk ta0 … ta14 tb0 … tb14 sa0 … sa14 sb0 … sb14 |
