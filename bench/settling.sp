@@ -19,9 +19,9 @@ Rn sign vinn 1k
 * range fast, low power, fast
 * Each change falls where both clocks are low, so the clock never gives a short pulse.
 * The segments last 303 ns, 1.3 us and 450 ns: the first holds the start from the
-* operating point, the low-power one its settling, the slow ring's creep at fast_hot
-* (design notes) and a 600 ns final window, the last its settling and a 300 ns
-* final window.
+* operating point, the low-power one its settling and a 1 us final window, which
+* the clock's pull on ring A at fast_hot needs (design notes), the last its
+* settling and a 300 ns final window.
 Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 1603n 0 1603.05n {vdd})
 Rrange rangeo range 100
 

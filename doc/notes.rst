@@ -366,14 +366,22 @@ its open switch. After a change back to fast the plates kept drifting with
 the tap's charge, so the fast final window drifted by more than a tenth of
 its band when the low-power segment was cut to 1.36 us, and the settling to
 fast read 156 ns to 176 ns. With the plates held at vss the change to fast
-settles in 24 ns, 19 ns and 27 ns (typical, slow_cold, fast_hot), and a
-1 us low-power segment gave the same figures at slow_cold as 2 us, so the
-settling bench now lasts 2.05 us instead of 2.98 us. At fast_hot the slower
-ring in low power still creeps up by about 3 kHz per 100 ns 600 ns after the
-change (5.086 MHz to 5.102 MHz from 600 ns to 1100 ns), and a 600 ns final
-window ending 1 us after the change drifted by 3.8 kHz against 3.5 kHz; the
-low-power segment is 1.3 us for that reason. Its cause, most likely the
-tune mirror gate at the lowest current, is not yet shown.
+settles in 25 ns, 21 ns and 26 ns (typical, slow_cold, fast_hot), and a
+1 us low-power segment gave the same figures at slow_cold as 2 us. The
+settling bench now lasts 2.05 us instead of 2.98 us.
+
+At fast_hot and +100 mV ring A runs at 8.42 MHz in low power, close to a
+third of the 25 MHz clock, and the frequency difference wanders by about
++-5 kHz with a period of a few microseconds (3.326 MHz, 3.316 MHz and
+3.324 MHz at 600 ns, 1100 ns and 1400 ns), consistent with the 3.8 us beat of three
+ring periods against the clock, though no run has yet separated it from other
+causes. A 600 ns final window drifted by 3.8 kHz or
+7.0 kHz against the 3.3 kHz allowed, depending on where it fell. The
+low-power segment is 1.3 us with a 1 us final window, which drifts by 2.1 kHz
+at fast_hot. The wander stays well inside the 1% band that the row judges,
+but the window's place on the beat decides whether the drift check passes,
+and a ring that locks to the clock is still an open case (signoff/pending,
+clocked_rejection).
 
 Tail line charge cancel
 -----------------------
