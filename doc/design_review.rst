@@ -359,9 +359,10 @@ land. Each case below holds its test or run.
      - tests/test_measure.py (three-edge ring and a window shorter than a
        period, both must fail). ``make kv-sweep`` runs nine levels in each
        range at the three corners. On the schematic both curves were
-       monotonic in both ranges at typical and fast_hot. At slow_cold the run
-       stopped at +100 mV in the fast range on a drifting plateau (design
-       notes, rings pulling near a 2:1 ratio), and gave no curve.
+       monotonic in both ranges at the three corners, on the loads that are
+       held at vss in the fast range. On the earlier cap_cmim loads the run
+       stopped at slow_cold at +100 mV in the fast range on a drifting
+       plateau (design notes, rings pulling near a 2:1 ratio).
    * - K5
      - serious
      - Time limits set from typical runs fail rows at slow_cold, where a run

@@ -287,6 +287,13 @@ one can pull the other through the shared supply and bias, and no run has yet
 separated that from other causes. The tuning rows are taken at 0 and
 +-200 mV, where no plateau drifted.
 
+With the stage loads held at vss in the fast range (floating load plates
+and the settling history, below), ``make kv-sweep`` ran through at all
+three corners: at slow_cold ring A gave 66.033 MHz and ring B 33.014 MHz at
++100 mV with no plateau drifting, and both curves were monotonic in both
+ranges at every corner. The drift was most likely the floating plates of
+the cap_cmim loads, although no run on the old loads confirmed it.
+
 Sign-off past an hour on a slower machine
 -----------------------------------------
 

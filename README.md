@@ -122,11 +122,11 @@ at the three corners. `make decoding-check` found no clock at which the
 replayed decoder differs from the co-simulated one, in convert and settling
 at the three corners; that run was made on the longer convert (1.8 µs) and
 settling (3.3 µs) benches, before their last cut, and has not been repeated
-since, while the replay itself has not changed. `make kv-sweep` gave monotonic curves for both rings
-in both ranges at typical and fast_hot, and stopped at slow_cold at +100 mV
-in the fast range, where the rings run near a 2:1 ratio and ring B's
-frequency drifted by 0.2% within its plateau (design notes). That case is
-open in signoff/pending.
+since, while the replay itself has not changed. `make kv-sweep` gave monotonic curves for both rings in both ranges at the
+three corners (fast range 18.04 to 77.35 MHz at typical, 14.68 to 76.02 MHz
+at slow_cold and 23.58 to 76.87 MHz at fast_hot). The fixture and decoding
+checks were run on the earlier ring loads (cap_cmim) and have not been
+repeated on the gate loads.
 
 ## Benches
 
