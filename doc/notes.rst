@@ -409,6 +409,24 @@ slows the fast tail line at power-up, so the fast start-up run is 1.0 us
 again, and the low-power run 1.5 us, because at fast_hot a 1.3 us run left
 the final window drifting by 0.116% against 0.1%.
 
+Both remaining spikes are positive and both are timing errors of the cancel
+gate, because an nmos gate moves its charge only while sel_low is below about
+0.2 V. At the change to low power the cancel charge arrives with sel_low's
+rise (0.3 ns to 0.9 ns after the change), while the tails' drains discharge
+over 0.6 ns to 2.5 ns, and at the change to fast the tails' drains jump to
+0.38 V by charge sharing as soon as sel_fast rises (0.16 ns), while sel_low
+falls through 0.2 V only after 0.6 ns (core and bias alone, typical). A
+12 um x 12 um cap_cmim from a node driven on sel_fast by a weak pmos and a
+strong nmos, with sel_fast's rise slowed, cut the swing to 16.8 mV at
+typical but gave 25.1 mV at slow_cold and 24.6 mV at fast_hot (settling
+bench). The capacitor moves a charge that follows the supply, while the
+tails' triode charge follows their overdrive, so it over-cancels at
+slow_cold, where the residual drifted the fast final window by 35 kHz and
+left settling to fast unmeasured, and under-cancels at fast_hot. The nmos
+gate on sel_low is kept. A fix likely needs a cancel charge that follows the
+tails' overdrive with matched timing, for example a dummy tail switched in
+opposite phase.
+
 Looser tolerances
 -----------------
 
