@@ -207,8 +207,11 @@ from the schematic.
      - serious
      - The specification names a cascoded-mirror bias; the tail gate lines
        come straight from the reference diode.
-     - Open: no cascoded form has been built or simulated yet.
-     - signoff/pending, bias_cascode.
+     - Open. A first low-voltage cascode lowered K_CM per ring about seven
+       times, but ran its reference cascode in triode at typical and
+       fast_hot and read a larger mismatch (design notes).
+     - Rejection, tuning and settling runs of that attempt. signoff/pending,
+       bias_cascode.
    * - L3
      - serious
      - The fast tail gate line moved 106 mV to 129 mV at a range change.
@@ -219,8 +222,10 @@ from the schematic.
    * - L4
      - serious
      - A ring started with three edges keeps them.
-     - Open.
-     - signoff/pending, three_edge_startup.
+     - Open. A first clear circuit cleared three edges in both ranges but
+       not five in low power, with little margin against false triggers
+       (design notes).
+     - Ring-alone runs of that attempt. signoff/pending, three_edge_startup.
    * - L5
      - serious
      - PSRR away from zero input: 42.2 dB at -66 mV.

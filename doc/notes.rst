@@ -437,3 +437,50 @@ and the mismatch by under 0.5%, but moved each floor: 0.40 kHz to 0.46 kHz
 against 0.92 kHz to 1.18 kHz at typical, 3.49 kHz against 1.09 kHz to
 1.47 kHz at slow_cold. The saving does not pay for a floor that moves with
 the tolerances, and the defaults stay.
+
+Low-voltage cascode on the tails
+--------------------------------
+
+A first cascoded bias was built and simulated, and is not in the circuit.
+The 10 uA reference passed through a 36 kOhm rppd, so that a cascode gate
+line sat 0.36 V above the mirror gate and the tail drains near 0.2 V. A
+reference cascode (5 um/0.13 um) stood above the diode, the fast range
+switches were driven to the cascode level in the fast range by an inverter
+supplied from that line, and the low-power tails got 6 um/0.13 um cascodes.
+At slow_cold and 1.05 V every bias, cascode and tail device kept at least
+55 mV of V_DS - V_DSAT at +-200 mV (sizing script). The rejection bench with
+two samples gave K_CM per ring of 1.35 MHz/V to 1.37 MHz/V against
+9.39 MHz/V to 9.43 MHz/V at typical, and K_VP of 2.68 MHz/V to 2.75 MHz/V
+against 3.59 MHz/V to 3.61 MHz/V. It failed the review in three ways:
+
+- the fixed resistor drop does not follow V_DSAT as it rises with
+  temperature, so at typical and fast_hot the reference cascode ran in
+  triode and the tails kept only 21 mV to 49 mV;
+- vtail_fast swung 91 mV at typical and 111 mV at fast_hot at a range
+  change, against 58 mV and 70 mV;
+- the ring mismatch read 0.79% (typical) and 0.95% (slow_cold) in two
+  samples, against 0.06% and 0.085% on the same seeds without the cascode.
+
+Rejection and settling were run with 72 um fast tails, and the tuning bench
+with 76 um tails, which restore the fast current. A bias whose cascode
+drop follows the tails' V_DSAT, for example a diode-connected device of a
+quarter of the tails' W/L from its own mirrored current, is the next form to
+try.
+
+Three-edge clear circuit
+------------------------
+
+A first clear circuit was built and simulated, and is not in the circuit.
+With one edge, taps 0, 5 and 10 are never high together, and neither are
+taps 0, 3, 6, 9 and 12, while with three or five edges they are in phase.
+Two series stacks of 2 um/0.5 um nmos on those taps discharged a sense node
+held near vdd by a weak pmos and a 73 fF cap_cmim, and an inverter then
+turned on a 1 um nmos that held tap 0 low until the node recovered. On the
+ring alone at typical it cleared a running three-edge state in 44 ns in the
+fast range and 197 ns in low power, and five edges in 78 ns in the fast
+range, but a low-power ring running five edges stayed at five, because the
+five-device stack is too weak at the low-power rail. In a one-edge ring at
+the top of the fast range the sense node sat at about 0.8 V, only 0.2 V from
+the inverter's threshold, and a first version sensing five edges on three
+taps only fired falsely there. The sensed taps slowed the ring by 0.6% and
+raised the spread of its stage delays from 0.9% to 2.2%.
