@@ -200,9 +200,9 @@ from the schematic.
      - Each stage's load is the gate of a 17 um/5 um nmos behind a series
        switch, held at vss in the fast range; a charge-cancel gate on the
        fast tail line (design notes). Spread 1.07 by the sizing script.
-     - Tuning and settling rows at the three corners: 9.71 MHz at fast_hot
-       and at most 152 ns (one ``signoff sim`` run at each corner). The
-       crossings are not run yet.
+     - Tuning and settling rows at the three corners in the whole sign-off
+       run: 9.71 MHz at fast_hot and at most 152 ns. The crossings are not
+       run yet.
    * - L2
      - serious
      - The specification names a cascoded-mirror bias; the tail gate lines
@@ -382,4 +382,7 @@ land. Each case below holds its test or run.
        took 65.7 minutes; after the settling, conversion and start-up
        benches were shortened it took 58.9 minutes and 370.3 CPU-minutes,
        its longest run 36.1 minutes (settling at slow_cold), and each time
-       limit was set again to about twice the slowest run there.
+       limit was set again to about twice the slowest run there. With the
+       gate loads and the shorter settling bench the whole run took
+       42.8 minutes and 241.0 CPU-minutes on an AMD EPYC with 32 MB of L3,
+       its longest run 15.3 CPU-minutes (start-up at slow_cold).

@@ -484,3 +484,50 @@ the top of the fast range the sense node sat at about 0.8 V, only 0.2 V from
 the inverter's threshold, and a first version sensing five edges on three
 taps only fired falsely there. The sensed taps slowed the ring by 0.6% and
 raised the spread of its stage delays from 0.9% to 2.2%.
+
+Sign-off time with the held loads
+---------------------------------
+
+The whole sign-off run on a fresh clone, with the gate loads, the charge
+cancel gate and the 2.05 us settling bench, took 42.8 minutes on 8 cores and
+241.0 CPU-minutes, as ``.ci/run`` printed it, and met 16 of the 23 rows. The
+machine was an AMD EPYC with 32 MB of L3 cache. The same commit's rejection
+samples cost about half of what they cost on the 8 MB machine of the
+previous entry (1.9 CPU-minutes against 4.0 at typical), so the two
+columns below differ by machine as well as by bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Previous circuit, 8 MB machine
+     - Gate loads, 32 MB machine
+   * - rejection, 30 runs
+     - 119.4
+     - 87.5
+   * - tuning
+     - 35.1
+     - 21.8
+   * - settling
+     - 91.9
+     - 39.1
+   * - power
+     - 5.9
+     - 3.6
+   * - convert
+     - 59.6
+     - 39.4
+   * - startup
+     - 51.8
+     - 45.2
+   * - planted fault
+     - 6.6
+     - 4.4
+   * - all
+     - 370.3
+     - 241.0
+
+Settling fell most, from 2.98 us to 2.05 us of transient, because the held
+loads removed the slow tail after the change to fast. The 30 rejection runs
+still start first, and the fault runs alone after the rows (4.4 minutes).
+The longest single run was start-up at slow_cold (15.3 CPU-minutes).

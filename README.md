@@ -55,63 +55,61 @@ layout.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| PSRR, fast range | ≥ 40 dB | above 64.4 dB | slow_cold | above 68.6 dB typical, above 78.1 dB fast_hot | met (stretch 50 dB met) |
-| CMRR, fast range | ≥ 28 dB | above 62.8 dB | slow_cold | above 67.1 dB typical, above 76.5 dB fast_hot | met |
-| Ring mismatch, one sigma | ≤ 2% | 0.54% | slow_cold | 0.43% typical | met |
-| Fast range, lowest frequency | ≥ 10 MHz | 14.86 MHz | slow_cold | 18.24 typical, 23.83 fast_hot | met |
-| Fast range, highest frequency | ≤ 85 MHz | 77.99 MHz | typical | 76.67 slow_cold, 77.45 fast_hot | met |
-| Fast range, one-sided swing | ≥ 20 MHz | 21.25 MHz | fast_hot | 23.91 typical, 25.06 slow_cold | met |
-| Low-power range, lowest frequency | ≥ 1.25 MHz | 1.549 MHz | slow_cold | 2.388 typical, 3.391 fast_hot | met |
-| Low-power range, highest frequency | ≤ 10.6 MHz | 11.65 MHz | fast_hot | 9.30 typical, 7.47 slow_cold | missed |
-| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.749 MHz | slow_cold | 3.159 typical, 3.661 fast_hot | met |
-| Settling, fast to low power | ≤ 200 ns | 234 ns | fast_hot | 165 typical, 90 slow_cold | missed |
-| Settling, low power to fast | ≤ 200 ns | 176 ns | typical | 162 slow_cold, 171 fast_hot | met |
-| Power, fast range | ≤ 2 mW | 0.774 mW | typical | | met |
-| Power, low-power range | ≤ 0.3 mW | 0.165 mW | typical | | met |
+| PSRR, fast range | ≥ 40 dB | above 63.4 dB | slow_cold | above 68.1 dB typical, above 71.9 dB fast_hot | met (stretch 50 dB met) |
+| CMRR, fast range | ≥ 28 dB | above 61.8 dB | slow_cold | above 66.5 dB typical, above 70.3 dB fast_hot | met |
+| Ring mismatch, one sigma | ≤ 2% | 0.67% | slow_cold | 0.51% typical | met |
+| Fast range, lowest frequency | ≥ 10 MHz | 14.68 MHz | slow_cold | 18.03 typical, 23.57 fast_hot | met |
+| Fast range, highest frequency | ≤ 85 MHz | 77.35 MHz | typical | 75.99 slow_cold, 76.86 fast_hot | met |
+| Fast range, one-sided swing | ≥ 20 MHz | 21.12 MHz | fast_hot | 23.76 typical, 24.89 slow_cold | met |
+| Low-power range, lowest frequency | ≥ 1.25 MHz | 2.028 MHz | slow_cold | 2.661 typical, 3.148 fast_hot | met |
+| Low-power range, highest frequency | ≤ 10.6 MHz | 9.708 MHz | fast_hot | 9.242 typical, 9.045 slow_cold | met |
+| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.836 MHz | fast_hot | 2.919 typical, 3.267 slow_cold | met |
+| Settling, fast to low power | ≤ 200 ns | 152 ns | typical | 144 slow_cold, 138 fast_hot | met |
+| Settling, low power to fast | ≤ 200 ns | 26 ns | fast_hot | 25 typical, 21 slow_cold | met |
+| Power, fast range | ≤ 2 mW | 0.773 mW | typical | | met |
+| Power, low-power range | ≤ 0.3 mW | 0.166 mW | typical | | met |
 | Conversion errors, typical and every corner | 0 | 0 | all three | | met |
-| Start-up, worse range | ≤ 1000 ns | 489 ns | fast_hot | 440 typical, 422 slow_cold | met |
+| Start-up, worse range | ≤ 1000 ns | 504 ns | fast_hot | 458 typical, 458 slow_cold | met |
 | SNDR (model), model agreement | | | | | model not built yet |
 | Decoder bench, reset, slack, routing | | | | | not built yet |
 
 The rejection bench resolves a shift of the frequency difference down to
 three times its floor (see Benches), so a PSRR or CMRR figure of "above N dB"
-is that bound. In this run 24 of the 30 PSRR figures and 25 of the 30 CMRR
-figures were such bounds, and the lowest PSRR that the bench resolved was
-67.6 dB (slow_cold, sample 5). Other figures of the same run: codes per volt 46.1
-(typical), 49.2 (slow_cold) and 40.9 (fast_hot), supply sensitivity K_VP per
-ring 3.76 to 3.80 MHz/V (typical) and 6.99 to 7.18 MHz/V (slow_cold), gain
-of the frequency difference 310 MHz/V (typical), and a swing of the fast
-tail gate line after a range change of 88 mV (slow_cold) to 129 mV
-(fast_hot). The start-up figure is the first from the smoothed estimate (see
-the design notes); the first circuit's run read 926 ns at fast_hot from
-single estimates.
+is that bound. In this run 29 of the 30 PSRR figures and 28 of the 30 CMRR
+figures were such bounds, and the one PSRR that the bench resolved was
+73.8 dB (fast_hot, sample 7). Other figures of the same run: codes per volt
+45.8 (typical), 48.7 (slow_cold) and 40.7 (fast_hot), supply sensitivity
+K_VP per ring 3.53 to 3.63 MHz/V (typical) and 6.69 to 6.90 MHz/V
+(slow_cold), gain of the frequency difference 308 MHz/V (typical), and a
+swing after a range change of 58 mV, 50 mV and 70 mV on the fast tail gate
+line and 2.7 mV, 2.3 mV and 3.9 mV on the low-power one (typical,
+slow_cold, fast_hot). The fast line's swing is a spike under 1 ns, and it is
+an open item (signoff/pending).
 
-The sizing script (`python3 -m isophase.sizing`) predicts the same
-frequencies within a few percent from the ring alone: 55.0 MHz at zero input
-against 54.1 MHz measured at typical, and a low-power top of 11.70 MHz
-against 11.65 MHz at fast_hot. Its PSRR and CMRR predictions, from the kit's
-mismatch only, are 74 dB and 71 dB worst of 10 at slow_cold.
+The sizing script (`python3 -m isophase.sizing`) predicts the frequencies
+within a few percent from the ring alone: 9.73 MHz at the low-power top at
+fast_hot against 9.71 MHz measured, and a frequency spread at fixed current
+of 1.03 (fast) and 1.07 (low power) over the corners and crossings. Its
+PSRR and CMRR predictions, from the kit's mismatch only, are 74 dB and
+71 dB worst of 10 at slow_cold.
 
-The settling, conversion and start-up figures come from a later whole run
-of this version's shorter benches (design notes, sign-off past an hour on a
-slower machine), on a fresh clone, with the other rows' benches unchanged;
-it met the same 14 rows. It took 58.9 minutes of wall time on 8 cores of a
-2.0 GHz AMD EPYC and 370.3 CPU-minutes, as `.ci/run` printed it. The same
-benches before the cut took 65.7 minutes and 420.6 CPU-minutes on that
-machine, and 40.4 minutes and 235.8 CPU-minutes on an earlier, faster one;
-the first circuit's benches had taken 89 minutes and about 600 CPU-minutes
-there.
+The whole run took 42.8 minutes of wall time on 8 cores of an AMD EPYC
+with 32 MB of L3 cache and 241.0 CPU-minutes, as `.ci/run` printed it. The
+previous circuit's benches took 58.9 minutes and 370.3 CPU-minutes on a
+slower machine with 8 MB of L3, and 40.4 minutes and 235.8 CPU-minutes on
+an earlier one; the first circuit's benches had taken 89 minutes and about
+600 CPU-minutes.
 
 | Bench | typical | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| rejection (10 samples each) | 38.3 | 41.8 | 39.3 | 119.4 |
-| tuning | 11.1 | 13.1 | 10.9 | 35.1 |
-| settling | 27.5 | 36.1 | 28.3 | 91.9 |
-| power | 5.9 | | | 5.9 |
-| convert | 17.5 | 23.7 | 18.5 | 59.6 |
-| startup | 18.0 | 17.3 | 16.4 | 51.8 |
-| planted fault (power) | 6.6 | | | 6.6 |
-| all | | | | 370.3 |
+| rejection (10 samples each) | 34.7 | 28.6 | 24.2 | 87.5 |
+| tuning | 7.5 | 7.8 | 6.6 | 21.8 |
+| settling | 12.1 | 14.7 | 12.4 | 39.1 |
+| power | 3.6 | | | 3.6 |
+| convert | 11.4 | 14.8 | 13.2 | 39.4 |
+| startup | 14.8 | 15.3 | 15.1 | 45.2 |
+| planted fault (power) | 4.4 | | | 4.4 |
+| all | | | | 241.0 |
 
 ### Characterisation outside CI
 
