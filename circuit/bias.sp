@@ -14,9 +14,9 @@ Xwf vtail_fast vss cparasitic c=20f  ; wire estimate to the tails
 Xwl vtail_low vss cparasitic c=20f  ; wire estimate to the tails
 
 * charge cancel on the fast tail line
-* When the range goes to low power, the fast tail switches turn off and pull
-* charge out of vtail_fast through the tails' gate-drain overlap, while sel_low
-* rises. This gate, with source and drain on sel_low, puts back about that charge.
+* At the change to low power the fast tails' drains fall into triode, and their
+* gate charge pulls vtail_fast down while sel_low rises. This gate on sel_low puts
+* back about that charge, with edges that do not quite match (design notes).
 XMkc sel_low vtail_fast sel_low vss sg13_lv_nmos w=48u l=4u ng=4  ; gate area set by the kick seen on vtail_fast at typical
 
 * range buffer
