@@ -77,7 +77,8 @@ frequency at 14.3 MHz at fast_hot and the bottom at 0.5 MHz at slow_cold. The
 low-power slice was degenerated to 9.4 kOhm (+-68%) and the stage load raised
 to 20 um x 20 um. The script now gives 1.56 MHz to 11.7 MHz, so the top still
 misses 10.6 MHz at fast_hot and the decoder's increment reaches 14 per clock
-there. A lower spread needs the low-power ring at a higher current density.
+there. The stage load that follows the threshold (low-power range spread
+over the corners, below) brought the spread down to 1.07.
 
 Tail line kick at a range change
 --------------------------------
@@ -87,7 +88,8 @@ their gate charge pulls vtail_fast down. The settling bench measured a 106 mV
 swing of the line at typical, which recovers through the 10 kOhm filter and
 the diode's 4.6 kOhm. Both range changes still settle within 200 ns at
 typical (166 ns and 170 ns), but the tail gate line is not as still as the
-plan assumed.
+plan assumed. A charge-cancel gate now takes most of the kick (tail line
+charge cancel, below).
 
 Estimator jitter from the sampling clock
 ----------------------------------------
@@ -272,8 +274,9 @@ against 169 ns co-simulated, and at slow_cold 162 ns replayed against
 143 ns co-simulated. The exit from the 1% band lies on a slow tail, so small
 numerical differences move it. At slow_cold the rings run at 66.8 MHz and
 33.3 MHz after the change, near a 2:1 ratio (next entry), and the final
-difference moved by 0.4% between runs. The bench keeps its landed segments,
-and its settling figures are resolved to about 20 ns.
+difference moved by 0.4% between runs. The slow tail came from the floating
+load plates (floating load plates and the settling history, below), and
+with the plates held the change to fast settles in about 25 ns.
 
 Rings pulling near a 2:1 ratio
 ------------------------------
@@ -373,8 +376,9 @@ its open switch. After a change back to fast the plates kept drifting with
 the tap's charge, so the fast final window drifted by more than a tenth of
 its band when the low-power segment was cut to 1.36 us, and the settling to
 fast read 156 ns to 176 ns. With the plates held at vss the change to fast
-settles in 25 ns, 21 ns and 26 ns (typical, slow_cold, fast_hot), and a
-1 us low-power segment gave the same figures at slow_cold as 2 us. The
+settles in 25 ns, 21 ns and 26 ns (typical, slow_cold, fast_hot; whole
+sign-off run), and a 1 us low-power segment gave the same figures at
+slow_cold as 2 us (one ``signoff sim`` run of each). The
 settling bench now lasts 2.05 us instead of 2.98 us.
 
 At fast_hot and +100 mV ring A runs at 8.42 MHz in low power, close to a
@@ -383,7 +387,8 @@ third of the 25 MHz clock, and the frequency difference wanders by about
 3.324 MHz at 600 ns, 1100 ns and 1400 ns), consistent with the 3.8 us beat of three
 ring periods against the clock, though no run has yet separated it from other
 causes. A 600 ns final window drifted by 3.8 kHz or
-7.0 kHz against the 3.3 kHz allowed, depending on where it fell. The
+7.0 kHz against the 3.3 kHz allowed, depending on where it fell (one
+``signoff sim`` run each, 1 us and 1.3 us of low power). The
 low-power segment is 1.3 us with a 1 us final window, which drifts by 2.1 kHz
 at fast_hot. The wander stays well inside the 1% band that the row judges,
 but the window's place on the beat decides whether the drift check passes,
@@ -395,11 +400,11 @@ Tail line charge cancel
 
 The nmos loads add their switches' gate charge to the range change, and
 without a remedy settle_to_low_power read 259 ns at typical and 318 ns at
-fast_hot. A 48 um/4 um nmos gate on vtail_fast, with its source and drain on
+fast_hot (one ``signoff sim`` run at each corner). A 48 um/4 um nmos gate on vtail_fast, with its source and drain on
 sel_low, puts back the charge that the opened fast tails pull from the line
 when sel_low rises. Settling to low power now reads 152 ns, 144 ns and
 138 ns at typical, slow_cold and fast_hot, and vtail_low moves by 2.3 mV to
-3.9 mV. vtail_fast still shows a spike under 1 ns of 50 mV to 70 mV and is
+3.9 mV (whole sign-off run). vtail_fast still shows a spike under 1 ns of 50 mV to 70 mV and is
 back within 3 mV after 3 ns, so it misses the 20 mV of the first circuit
 review (signoff/pending). Two other cancel drivers were tried on the core and
 bias alone at typical: a weak pmos inverter driven by sel_fast gave 8 mV at
