@@ -412,7 +412,7 @@ the change to low power but 61 mV to 66 mV at the change to fast, and a 4 um
 nmos driven by range gave +37 mV and -26 mV. The cancel gate's 2 pF also
 slows the fast tail line at power-up, so the fast start-up run is 1.0 us
 again, and the low-power run 1.5 us, because at fast_hot a 1.3 us run left
-the final window drifting by 0.116% against 0.1%.
+the final window drifting by 0.116% against 0.1% (whole sign-off run).
 
 Both remaining spikes are positive and both are timing errors of the cancel
 gate, because an nmos gate moves its charge only while sel_low is below about
