@@ -17,25 +17,32 @@ Rp sigp vinp 1k
 Rn sign vinn 1k
 
 * range fast, low power, fast
-* Each change falls where both clocks are low, so the clock never gives a short pulse.
-* The segments last 303 ns, 1.3 us and 450 ns: the first holds the start from the
+* The request goes to the decoder, and range_switch to the circuit as the
+* decoder's range_sync drives it, 100 ps after the second clock edge that reads
+* the request. The post checks the two against the replayed decoder. The
+* segments last 300 ns, 1.3 us and 453 ns: the first holds the start from the
 * operating point, the low-power one its settling and a 1 us final window, which
 * the clock's pull on ring A at fast_hot needs (design notes), the last its
 * settling and a 300 ns final window.
-Vrange rangeo 0 PWL(0 {vdd} 303n {vdd} 303.05n 0 1603n 0 1603.05n {vdd})
-Rrange rangeo range 100
+Vrequest requesto 0 PWL(0 {vdd} 293n {vdd} 293.05n 0 1525n 0 1525.05n {vdd})
+Rrequest requesto range 100
+Vswitch switcho 0 PWL(0 {vdd} 300.1n {vdd} 300.15n 0 1600.1n 0 1600.15n {vdd})
+Rswitch switcho range_switch 100
 
-* clock follows the range, 200 MHz or 25 MHz
+* clock follows the switch, 200 MHz or 25 MHz
+* Each change of clock falls where both clocks are low, so the clock never gives
+* a short pulse.
 Vfast cfast 0 PULSE(0 {vdd} 0 50p 50p 2.45n 5n)
 Vslow cslow 0 PULSE(0 {vdd} 0 50p 50p 19.95n 40n)
-Bclk clko 0 V = v(rangeo) > {vdd/2} ? v(cfast) : v(cslow)
+Vselect select 0 PWL(0 1 303n 1 303.05n 0 1623n 0 1623.05n 1)
+Bclk clko 0 V = v(select) > 0.5 ? v(cfast) : v(cslow)
 Rclk clko clk 50
 
 * decoder reset
 Vrst rsto 0 PWL(0 0 20n 0 20.05n {vdd})
 Rrst rsto rst_n 100
 
-Xdut vdd 0 vinp vinn iref range clk
+Xdut vdd 0 vinp vinn iref range_switch clk
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 isophase
 Xload 0
@@ -43,7 +50,7 @@ Xload 0
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 decoder_loads
 
 .ic v(xdut.ta0)=0 v(xdut.tb0)=0
-.save v(range) v(clk) v(rst_n) v(xdut.vtail_fast) v(xdut.vtail_low) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
+.save v(range) v(range_switch) v(clk) v(rst_n) v(xdut.vtail_fast) v(xdut.vtail_low) v(xdut.ta0) v(xdut.ta1) v(xdut.ta2) v(xdut.ta3) v(xdut.ta4) v(xdut.ta5) v(xdut.ta6) v(xdut.ta7) v(xdut.ta8) v(xdut.ta9) v(xdut.ta10) v(xdut.ta11) v(xdut.ta12) v(xdut.ta13) v(xdut.ta14) v(xdut.tb0) v(xdut.tb1) v(xdut.tb2) v(xdut.tb3) v(xdut.tb4) v(xdut.tb5) v(xdut.tb6) v(xdut.tb7) v(xdut.tb8) v(xdut.tb9) v(xdut.tb10) v(xdut.tb11) v(xdut.tb12) v(xdut.tb13) v(xdut.tb14)
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
@@ -57,6 +64,7 @@ meas tran vtail_low_max max v(xdut.vtail_low) from=280n
 let vtail_low_swing_mv = (vtail_low_max - vtail_low_min) * 1000
 print vtail_low_swing_mv
 let range = v(range)
+let range_switch = v(range_switch)
 let clk = v(clk)
 let ta0 = v(xdut.ta0)
 let ta1 = v(xdut.ta1)
@@ -90,7 +98,7 @@ let tb13 = v(xdut.tb13)
 let tb14 = v(xdut.tb14)
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt range clk rst_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
+wrdata settling.txt range range_switch clk rst_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
 rusage totalcputime
 .endc
 .end

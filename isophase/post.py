@@ -12,7 +12,7 @@ import numpy as np
 from isophase.measure import (STAGES, band_exit, clock_samples, difference, ending_by, group_levels, plateaus, ring_drift,
                               ring_estimate, ring_frequency, running_mean, settling_time)
 from isophase.replay import DECODER_INPUTS, decode
-from isophase.waves import MeasureError, crossings, logic, read
+from isophase.waves import MeasureError, crossings, logic, logic_at, read
 
 TOLERANCE = 0.5e-3
 MHZ = 1e-6
@@ -20,6 +20,10 @@ NS = 1e9
 REJECTION_CAP = 200.0
 FEWEST_SAMPLES = 32
 TAPS = [f"t{ring}{tap}" for ring in "ab" for tap in range(STAGES)]
+
+# The code that the decoder registers on a rising clock edge counts the ring phase between the latch decisions
+# of the fourth and the third edge before it.
+PIPELINE = (4, 3)
 
 
 def note(text):
@@ -288,23 +292,36 @@ def settling(args):
     vdd = supply(args)
     if args.input == 0:
         raise MeasureError("--input is 0, so no code has a wrong sign")
-    waves = load(args, "settling.txt", ["range", "clk", *DECODER_INPUTS, *TAPS])
+    waves = load(args, "settling.txt", ["range_switch", "clk", *DECODER_INPUTS, *TAPS])
     time = waves.time
 
-    # range toggles
-    rises = crossings(time, waves["range"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
-    falls = crossings(time, waves["range"], -1, level=vdd / 2, hysteresis=0.1 * vdd)
+    # range toggles at the circuit's pin
+    rises = crossings(time, waves["range_switch"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
+    falls = crossings(time, waves["range_switch"], -1, level=vdd / 2, hysteresis=0.1 * vdd)
     toggles = sorted([(moment, "to_fast") for moment in rises] + [(moment, "to_low_power") for moment in falls])
     if not toggles:
         raise MeasureError("the range never toggles")
     note(f"settling: {len(rises)} toggles to fast and {len(falls)} to low power")
+
+    # range pin against the decoder's range_sync, from the third clock after reset
+    edges = crossings(time, waves["clk"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
+    samples = clock_samples(time, waves["clk"], vdd)
+    decoded = decode(waves)
+    released = crossings(time, waves["rst_n"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
+    if not len(released):
+        raise MeasureError("rst_n never rises, so the decoder never runs")
+    checked = samples[samples > released[0]][2:]
+    differ = np.flatnonzero(decoded.range_at(checked) != logic_at(time, waves["range_switch"], vdd, checked))
+    if len(differ):
+        raise MeasureError(f"range_switch differs from the decoder's range_sync on {len(differ)} clocks, first at "
+                           f"{checked[differ[0]] * NS:.3f} ns, so the bench does not switch the circuit as the decoder does")
 
     # frequency estimates of the rings
     first = ring_estimate(time, ring_taps(waves, "a"))
     second = ring_estimate(time, ring_taps(waves, "b"))
 
     # settling after each toggle
-    worst = {}
+    worst, changing = {}, []
     for number, (toggle, name) in enumerate(toggles):
         stop = toggles[number + 1][0] if number + 1 < len(toggles) else time[-1]
         final_window = args.final if name == "to_fast" or args.final_low_power is None else args.final_low_power
@@ -334,26 +351,40 @@ def settling(args):
              f"window, settled in {settle * NS:.2f} ns")
         if name not in worst or settle > worst[name][0]:
             worst[name] = (settle, final)
+        changing.append((toggle, toggle + settle))
     for name in ("to_low_power", "to_fast"):
         if name not in worst:
             raise MeasureError(f"the range never toggles {name.replace('_', ' ')}")
 
+    # valid codes counted over a span where the rings still changed
+    codes, valid = decoded.at(samples)
+    registered = np.searchsorted(edges, samples, side="right") - 1
+    opening = registered - PIPELINE[0]
+    unsettled = np.zeros(len(samples), dtype=bool)
+    for start, stop in changing:
+        begins = np.where(opening >= 0, edges[np.clip(opening, 0, None)], -np.inf)
+        ends = np.where(opening >= 0, edges[np.clip(registered - PIPELINE[1], 0, None)], -np.inf)
+        unsettled |= (begins < stop) & (ends > start)
+    for index in np.flatnonzero(valid & unsettled)[:10]:
+        note(f"clock at {samples[index] * NS:.3f} ns: valid code {codes[index]:+d} counts phase from "
+             f"{edges[opening[index]] * NS:.3f} ns, before the rings settled")
+
     # codes of the wrong sign after the first toggle
-    samples = clock_samples(time, waves["clk"], vdd)
-    samples = samples[samples > toggles[0][0]]
-    codes, valid = decode(waves).at(samples)
-    if not valid.any():
+    after = samples > toggles[0][0]
+    if not valid[after].any():
         raise MeasureError("valid is never high after the first toggle, so no code can be judged")
-    wrong = valid & (np.sign(codes) == -np.sign(args.input))
-    note(f"settling: {len(samples)} clocks after the first toggle, {int(valid.sum())} of them valid")
+    wrong = valid & after & (np.sign(codes) == -np.sign(args.input))
+    note(f"settling: {int(after.sum())} clocks after the first toggle, {int(valid[after].sum())} of them valid, "
+         f"{int((valid & unsettled).sum())} valid while the rings settled")
 
     return [
         ("final_to_low_power_mhz", worst["to_low_power"][1] * MHZ),
         ("final_to_fast_mhz", worst["to_fast"][1] * MHZ),
-        ("valid_codes", int(valid.sum())),
+        ("valid_codes", int((valid & after).sum())),
         ("to_low_power_ns", worst["to_low_power"][0] * NS),
         ("to_fast_ns", worst["to_fast"][0] * NS),
         ("wrong_sign_codes", int(wrong.sum())),
+        ("unsettled_valid_codes", int((valid & unsettled).sum())),
     ]
 
 

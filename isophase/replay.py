@@ -29,7 +29,7 @@ LATCHES = [f"s{ring}{tap}" for ring in "ab" for tap in range(15)]
 DECODER_INPUTS = ["clk", "rst_n", "range", *LATCHES]
 WORD = ["clk", "rst_n", "range", *[f"sa{tap}" for tap in range(14, -1, -1)], *[f"sb{tap}" for tap in range(14, -1, -1)]]
 CODE_BITS = [f"code{bit}" for bit in range(6)]
-OUTPUTS = ["valid", *CODE_BITS]
+OUTPUTS = ["valid", "range_sync", *CODE_BITS]
 SHOWN = 10
 
 
@@ -39,17 +39,25 @@ def note(text):
 
 @dataclass
 class Decoded:
-    """Code and valid as step functions: each holds its value from its time until the next one"""
+    """Code, valid and the synchronised range as step functions: each holds its value from its time until the next one"""
     times: np.ndarray
     codes: np.ndarray
     valid: np.ndarray
+    ranges: np.ndarray
 
-    def at(self, samples):
+    def index(self, samples):
         index = np.searchsorted(self.times, samples, side="right") - 1
         if len(index) and index.min() < 0:
             raise MeasureError(f"the replayed decoder has no output before {self.times[0] * NS:.3f} ns, "
                                f"so the clock at {samples[np.argmin(index)] * NS:.3f} ns has no code")
+        return index
+
+    def at(self, samples):
+        index = self.index(samples)
         return self.codes[index], self.valid[index]
+
+    def range_at(self, samples):
+        return self.ranges[self.index(samples)]
 
 
 def input_events(waves):
@@ -95,22 +103,24 @@ def run_bench(events, changes, bench=None):
 
 
 def read_changes(path):
-    """Times, codes and valid from the replay bench's list of output changes"""
+    """Times, codes, valid and range_sync from the replay bench's list of output changes"""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing, so the decoder replay wrote nothing")
-    times, codes, valid = [], [], []
+    times, codes, valid, ranges = [], [], [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 3 or not fields[0].isdigit() or not re.fullmatch("[01]{6}", fields[1]) or fields[2] not in ("0", "1"):
-            raise MeasureError(f"{path.name} line {number} is not a time, six code bits and valid: {line!r}")
+        if (len(fields) != 4 or not fields[0].isdigit() or not re.fullmatch("[01]{6}", fields[1])
+                or fields[2] not in ("0", "1") or fields[3] not in ("0", "1")):
+            raise MeasureError(f"{path.name} line {number} is not a time, six code bits, valid and range_sync: {line!r}")
         times.append(int(fields[0]) * TICK + DECODER_DELAY)
         code = int(fields[1], 2)
         codes.append(code - 64 if code >= 32 else code)
         valid.append(fields[2] == "1")
+        ranges.append(fields[3] == "1")
     if not times:
         raise MeasureError(f"{path.name} is empty: the replayed decoder never set code or valid")
-    return Decoded(np.array(times), np.array(codes), np.array(valid))
+    return Decoded(np.array(times), np.array(codes), np.array(valid), np.array(ranges))
 
 
 def decode(waves, bench=None):
@@ -141,13 +151,17 @@ def compare(args):
     samples = clock_samples(time, waves["clk"], args.vdd)
     simulated = sampled_codes(time, [waves[bit] for bit in CODE_BITS], args.vdd, samples)
     simulated_valid = logic_at(time, waves["valid"], args.vdd, samples)
-    replayed, replayed_valid = decode(waves).at(samples)
+    simulated_range = logic_at(time, waves["range_sync"], args.vdd, samples)
+    decoded = decode(waves)
+    replayed, replayed_valid = decoded.at(samples)
+    replayed_range = decoded.range_at(samples)
 
     # list the clocks that differ
-    differ = np.flatnonzero((simulated != replayed) | (simulated_valid != replayed_valid))
+    differ = np.flatnonzero((simulated != replayed) | (simulated_valid != replayed_valid) | (simulated_range != replayed_range))
     for index in differ[:SHOWN]:
-        note(f"clock at {samples[index] * NS:.3f} ns: co-simulated code {simulated[index]:+d} valid {int(simulated_valid[index])}, "
-             f"replayed code {replayed[index]:+d} valid {int(replayed_valid[index])}")
+        note(f"clock at {samples[index] * NS:.3f} ns: co-simulated code {simulated[index]:+d} valid {int(simulated_valid[index])} "
+             f"range_sync {int(simulated_range[index])}, replayed code {replayed[index]:+d} valid {int(replayed_valid[index])} "
+             f"range_sync {int(replayed_range[index])}")
     note(f"{args.bench}: {len(differ)} of {len(samples)} clocks differ, {int(simulated_valid.sum())} co-simulated "
          f"and {int(replayed_valid.sum())} replayed codes valid")
     return [("compared_clocks", len(samples)), ("differing_clocks", len(differ))]
@@ -180,7 +194,7 @@ def cosim_deck(source, target, cosim=COSIM):
         "Xdecoder clk rst_n range",
         "+ " + " ".join(f"sa{tap}" for tap in range(15)),
         "+ " + " ".join(f"sb{tap}" for tap in range(15)),
-        "+ " + " ".join([*CODE_BITS, "valid"]) + " decoder_cosim",
+        "+ " + " ".join([*CODE_BITS, "valid", "range_sync"]) + " decoder_cosim",
         ".save " + " ".join(f"v({name})" for name in OUTPUTS),
         "",
     ]

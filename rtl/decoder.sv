@@ -8,12 +8,15 @@ module decoder (
     input  logic        range,
     input  logic [14:0] sa,
     input  logic [14:0] sb,
+    output logic        range_sync,
     output logic [5:0]  code,
     output logic        valid
 );
 
     localparam logic [14:0] ODD_BITS = 15'h2aaa;
-    localparam logic [3:0]  HOLD_CLOCKS = 4'd8;
+    localparam logic [4:0]  HOLD_RESET = 5'd8;
+    localparam logic [4:0]  HOLD_FAST = 5'd16;
+    localparam logic [4:0]  HOLD_LOW_POWER = 5'd9;
 
     typedef struct packed {
         logic       first;
@@ -59,8 +62,8 @@ module decoder (
     tally_t      counted_a, counted_b;
     logic [4:0]  phase_a, phase_b;
     logic [4:0]  previous_a, previous_b;
-    logic        range_first, range_sync, range_previous;
-    logic [3:0]  hold;
+    logic        range_first, range_previous;
+    logic [4:0]  hold;
     logic [4:0]  step_a, step_b;
     logic [5:0]  difference;
     logic        range_changed;
@@ -109,6 +112,8 @@ module decoder (
     assign difference = {1'b0, step_a} - {1'b0, step_b};
 
     // Synchronise range
+    // range_sync drives the analog range switch, so the rings and the hold
+    // below change on the same clock.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             range_first <= 1'b0;
@@ -123,19 +128,22 @@ module decoder (
 
     assign range_changed = range_sync != range_previous;
 
-    // Hold the output after reset and after a range change. The rings keep
-    // their old speed for a while, and the pipeline still holds old phases.
+    // Hold the output after reset and after a range change. Each hold lets the
+    // rings settle and then clears the pipeline of phases taken while they moved.
+    // The first valid code after a change to low power counts ring phase from
+    // 5 clocks (200 ns) after the switch, and after a change to the fast range
+    // from 12 clocks (60 ns), over twice the slowest settling measured there.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hold <= HOLD_CLOCKS;
+            hold <= HOLD_RESET;
             code <= '0;
             valid <= 1'b0;
         end else if (range_changed) begin
-            hold <= HOLD_CLOCKS - 4'd1;
+            hold <= (range_sync ? HOLD_FAST : HOLD_LOW_POWER) - 5'd1;
             code <= '0;
             valid <= 1'b0;
-        end else if (hold != 4'd0) begin
-            hold <= hold - 4'd1;
+        end else if (hold != 5'd0) begin
+            hold <= hold - 5'd1;
             code <= '0;
             valid <= 1'b0;
         end else begin

@@ -7,11 +7,11 @@
 module decoder_cosim (
     input  logic [2:0]  control,
     input  logic [29:0] latches,
-    output logic [6:0]  outputs
+    output logic [7:0]  outputs
 );
 
     logic [5:0] code;
-    logic       valid;
+    logic       valid, range_sync;
 
     decoder core (
         .clk   (control[2]),
@@ -19,10 +19,11 @@ module decoder_cosim (
         .range (control[0]),
         .sa    (latches[29:15]),
         .sb    (latches[14:0]),
+        .range_sync (range_sync),
         .code  (code),
         .valid (valid)
     );
 
-    assign outputs = {code, valid};
+    assign outputs = {code, valid, range_sync};
 
 endmodule

@@ -7,7 +7,7 @@ module decoder_replay;
     logic        clk, rst_n, range;
     logic [14:0] sa, sb;
     logic [5:0]  code;
-    logic        valid;
+    logic        valid, range_sync;
 
     decoder core (
         .clk   (clk),
@@ -15,6 +15,7 @@ module decoder_replay;
         .range (range),
         .sa    (sa),
         .sb    (sb),
+        .range_sync (range_sync),
         .code  (code),
         .valid (valid)
     );
@@ -35,8 +36,8 @@ module decoder_replay;
     endfunction
 
     // Write every change of the outputs
-    always @(code, valid)
-        $fdisplay(changes, "%0d %b %b", $time, code, valid);
+    always @(code, valid, range_sync)
+        $fdisplay(changes, "%0d %b %b %b", $time, code, valid, range_sync);
 
     initial begin
         if (!$value$plusargs("events=%s", events_name) || !$value$plusargs("changes=%s", changes_name))

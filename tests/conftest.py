@@ -10,9 +10,10 @@ import pytest
 STAGES = 15
 ODD_TAPS = 0x2AAA
 LATENCY = 3
-FIRST_VALID = 10
 RANGE_LATENCY = 2
-HOLD_CLOCKS = 8
+HOLD_FAST = 16
+HOLD_LOW_POWER = 9
+FIRST_VALID = RANGE_LATENCY + HOLD_FAST
 
 
 def ring_events(frequency, start, stop, rise_ratio=1.0):
@@ -94,10 +95,12 @@ def held(time, changes, values):
     return np.where(index >= 0, np.asarray(values)[np.clip(index, 0, None)], np.asarray(values)[0])
 
 
-def code_columns(time, changes, codes, valid, supply):
+def code_columns(time, changes, codes, valid, supply, ranges=None):
     bits = np.asarray(codes) & 63
     columns = {f"code{bit}": held(time, changes, supply * (bits >> bit & 1)) for bit in range(6)}
     columns["valid"] = held(time, changes, supply * np.asarray(valid, dtype=float))
+    if ranges is not None:
+        columns["range_sync"] = held(time, changes, supply * np.asarray(ranges, dtype=float))
     return columns
 
 
@@ -139,12 +142,14 @@ def decoder_columns(time, edges, codes, supply, reset=1e-9, delay=0.3e-9):
 def decoder_holds(clocks, range_reads=()):
     """Clocks at which the decoder keeps valid low, reset released before clock 0 and range high from the start
 
-    Range reading high after reset restarts the hold, so the first valid code comes at clock 10. Range read at a
-    new level at clock m holds clocks m + 2 to m + 9.
+    Range reading high after reset restarts the hold, so the first valid code comes at clock 18. Range read at a
+    new level at clock m holds clocks m + 2 to m + 10 after a change to low power, and to m + 17 after a change to
+    the fast range. The reads alternate, low power first.
     """
     held = np.arange(clocks) < FIRST_VALID
-    for clock in range_reads:
-        held[clock + RANGE_LATENCY:clock + RANGE_LATENCY + HOLD_CLOCKS] = True
+    for number, clock in enumerate(range_reads):
+        hold = HOLD_LOW_POWER if number % 2 == 0 else HOLD_FAST
+        held[clock + RANGE_LATENCY:clock + RANGE_LATENCY + hold] = True
     return held
 
 

@@ -277,9 +277,14 @@ def segments_value(segments, time, initial):
     return level + (start - level) * math.exp(-(time - moment) / constant)
 
 
-def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(), quiet_wrong=(), early_wrong=(), taps=4):
+def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(), quiet_wrong=(), early_wrong=(), taps=4,
+                  late_switch=None):
     """Start in the fast range and toggle at each of toggles; wrong, quiet_wrong and early_wrong are times of
-    wrong-sign codes after the first toggle, in the decoder's hold after a toggle, and before the first toggle"""
+    wrong-sign codes after the first toggle, in the decoder's hold after a toggle, and before the first toggle
+
+    Each toggle lies 100 ps after a clock edge, where the decoder's range_sync switches the circuit, and the
+    request comes between the two edges before. late_switch moves that toggle of the circuit's pin one clock
+    later than the decoder's, the rings still following the toggles."""
     fast = [index % 2 == 1 for index in range(len(toggles))]
     curves = []
     for ring in (0, 1):
@@ -287,11 +292,16 @@ def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(),
         curves.append(exponential_segments(FAST_RINGS[ring], toggles, levels, constants))
     events = [synthetic.ring_events(curves[ring][0], 3e-9 + ring * 1e-9, stop, 1.1) for ring in (0, 1)]
 
-    # range and clock
-    range_times, range_values = synthetic.staircase([(0, SUPPLY)] + [(moment, SUPPLY * flag) for moment, flag in zip(toggles, fast)], 50e-12)
+    # clock, range request and the circuit's range pin
     in_fast = piecewise([0, *toggles], [True, *fast])
     edges = synthetic.clock_edges(2e-9, stop, lambda moment: 5e-9 if in_fast(moment) else 40e-9)
     clock_times, clock_values = synthetic.clock_points(edges, SUPPLY)
+    switched = np.searchsorted(edges, toggles) - 1
+    assert np.allclose(edges[switched] + 0.1e-9, toggles, rtol=0, atol=1e-12)
+    requests = edges[switched - 2] + 0.4 * (edges[switched - 1] - edges[switched - 2])
+    range_times, range_values = synthetic.staircase([(0, SUPPLY)] + [(moment, SUPPLY * flag) for moment, flag in zip(requests, fast)], 50e-12)
+    pins = [edges[switched[number] + 1] + 0.1e-9 if number == late_switch else moment for number, moment in enumerate(toggles)]
+    switch_times, switch_values = synthetic.staircase([(0, SUPPLY)] + [(moment, SUPPLY * flag) for moment, flag in zip(pins, fast)], 50e-12)
 
     # Codes, wrong where asked. The decoder itself holds valid low after reset and after each toggle, so that a
     # wrong code asked for in a hold never shows.
@@ -299,12 +309,13 @@ def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(),
     for moments, code in ((wrong, -3), (quiet_wrong, -5), (early_wrong, -1)):
         for moment in moments:
             codes[np.searchsorted(edges, moment)] = code * sign
-    held = synthetic.decoder_holds(len(edges), np.searchsorted(edges, toggles))
+    held = synthetic.decoder_holds(len(edges), np.searchsorted(edges, requests))
     assert held[np.searchsorted(edges, quiet_wrong)].all() and not held[np.searchsorted(edges, [*wrong, *early_wrong])].any()
 
-    breaks = np.concatenate([range_times, clock_times, edges + 0.3e-9])
+    breaks = np.concatenate([range_times, switch_times, clock_times, edges + 0.3e-9])
     time = synthetic.time_grid(0, stop, *events, breaks=breaks, points=6)
-    columns = {"time": time, "range": np.interp(time, range_times, range_values), "clk": np.interp(time, clock_times, clock_values)}
+    columns = {"time": time, "range": np.interp(time, range_times, range_values),
+               "range_switch": np.interp(time, switch_times, switch_values), "clk": np.interp(time, clock_times, clock_values)}
     columns |= synthetic.decoder_columns(time, edges, codes, SUPPLY)
     columns |= tap_columns(synthetic, time, events[0], 0.6, taps, "a")
     columns |= tap_columns(synthetic, time, events[1], 0.6, taps, "b")
@@ -319,8 +330,8 @@ def settling_file(synthetic, folder, toggles, constants, stop, sign=1, wrong=(),
 
 
 def test_settling(synthetic, replay_bench, tmp_path, capsys):
-    toggles = [0.6e-6, 2.6e-6]
-    expected = settling_file(synthetic, tmp_path, toggles, [60e-9, 15e-9], 3.8e-6,
+    toggles = [602.1e-9, 2607.1e-9]
+    expected = settling_file(synthetic, tmp_path, toggles, [57e-9, 15e-9], 3.8e-6,
                                 wrong=[1.1e-6, 1.5e-6, 3.0e-6], quiet_wrong=[0.7e-6, 2.62e-6], early_wrong=[0.2e-6, 0.4e-6], taps=15)
     print("analytic settling in ns", np.round(np.array(expected) * 1e9, 2))
     code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6, "--input", 0.1)
@@ -331,11 +342,23 @@ def test_settling(synthetic, replay_bench, tmp_path, capsys):
     assert figures["final_to_fast_mhz"] == pytest.approx(24, rel=1e-3)
     assert figures["wrong_sign_codes"] == 3
 
+    # After the change to low power the difference settles in about 344 ns, and the decoder's hold counts phase
+    # again from 205 ns. The four codes that begin 205 ns, 245 ns, 285 ns and 325 ns after the change are counted.
+    # The change to the fast range settles in about 66 ns, within its hold.
+    assert figures["unsettled_valid_codes"] == 4
+
+
+def test_settling_fails_when_the_pin_lags_the_decoder(synthetic, replay_bench, tmp_path, capsys):
+    settling_file(synthetic, tmp_path, [602.1e-9, 2607.1e-9], [60e-9, 15e-9], 3.8e-6, taps=15, late_switch=1)
+    code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6, "--input", 0.1)
+    assert code == 1 and not figures
+    assert "range_switch differs from the decoder's range_sync on 1 clocks, first at 2617.0" in err
+
 
 def test_settling_reports_the_worst_toggle(synthetic, replay_bench, tmp_path, capsys):
     # Without a running mean the difference of the two rings' estimates ripples by about 0.1%, which moves
     # the exit from the 1% band by up to about 6 ns here.
-    toggles = [0.6e-6, 2.6e-6, 3.8e-6, 5.8e-6]
+    toggles = [602.1e-9, 2607.1e-9, 3802.1e-9, 5807.1e-9]
     for constants in ([60e-9, 10e-9, 30e-9, 20e-9], [30e-9, 20e-9, 60e-9, 10e-9]):
         expected = settling_file(synthetic, tmp_path, toggles, constants, 7.0e-6, sign=-1, wrong=[4.5e-6], taps=15)
         code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6, "--input", -0.1)
@@ -346,14 +369,14 @@ def test_settling_reports_the_worst_toggle(synthetic, replay_bench, tmp_path, ca
 
 
 def test_settling_fails_on_a_drifting_final_window(synthetic, replay_bench, tmp_path, capsys):
-    settling_file(synthetic, tmp_path, [0.6e-6, 2.6e-6], [600e-9, 15e-9], 3.8e-6, taps=15)
+    settling_file(synthetic, tmp_path, [602.1e-9, 2607.1e-9], [600e-9, 15e-9], 3.8e-6, taps=15)
     code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 1e-6)
     assert code == 1 and not figures
-    assert "drifts" in err and "within the final window after the toggle at 600.0 ns" in err
+    assert "drifts" in err and "within the final window after the toggle at 602.1 ns" in err
 
 
 def test_settling_needs_a_long_final_window(synthetic, replay_bench, tmp_path, capsys):
-    settling_file(synthetic, tmp_path, [0.6e-6, 2.6e-6], [60e-9, 15e-9], 3.8e-6, taps=15)
+    settling_file(synthetic, tmp_path, [602.1e-9, 2607.1e-9], [60e-9, 15e-9], 3.8e-6, taps=15)
     code, figures, err = run_post(capsys, tmp_path, "settling", "--final", 0.15e-6)
     assert code == 1 and not figures
     assert "no stage crosses twice" in err and "so the window holds no whole period" in err

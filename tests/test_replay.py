@@ -28,7 +28,7 @@ def replay_file(synthetic, path, codes, range_changes=(), flip=None, cosim=None)
 
     flip is (clock, points): at that clock, ring A's latch just past its ones follows the points until the next
     decision, each a time and a fraction of the way from its decided level to the other. cosim is (codes, valid)
-    to write as co-simulated outputs.
+    to write as co-simulated outputs, with range_sync high from the second clock on.
     """
     edges = PERIOD * (1 + np.arange(CLOCKS + 1))
     stop = edges[-1]
@@ -49,7 +49,7 @@ def replay_file(synthetic, path, codes, range_changes=(), flip=None, cosim=None)
         fraction = np.interp(time[inside], points[:, 0], points[:, 1])
         columns[f"sa{tap}"][inside] = decided + fraction * (SUPPLY - 2 * decided)
     if cosim:
-        columns |= synthetic.code_columns(time, edges[:CLOCKS] + 0.2e-9, *cosim, SUPPLY)
+        columns |= synthetic.code_columns(time, edges[:CLOCKS] + 0.2e-9, *cosim, SUPPLY, ranges=np.arange(CLOCKS) >= 1)
     synthetic.write_waves(path, columns)
 
 
@@ -87,8 +87,8 @@ def test_known_codes(synthetic, replay_bench, tmp_path):
     print("asked   ", codes)
     print("replayed", got)
 
-    # range reads high after reset, which restarts the 8-clock hold
-    assert list(np.flatnonzero(~valid)) == list(range(10))
+    # range reads high after reset, which restarts the 16-clock hold of the fast range
+    assert list(np.flatnonzero(~valid)) == list(range(18))
     assert list(valid) == list(~synthetic.decoder_holds(CLOCKS))
     assert list(got[valid]) == list(codes[valid])
     assert not got[~valid].any()
@@ -100,8 +100,8 @@ def test_range_change_holds_valid(synthetic, replay_bench, tmp_path):
     got, valid = replayed(tmp_path / "settling.txt")
     print("valid", valid.astype(int))
 
-    # range reads low at clock 20, and two synchroniser clocks later the 8-clock hold starts
-    assert list(np.flatnonzero(~valid)) == list(range(10)) + list(range(22, 30))
+    # range reads low at clock 20, and two synchroniser clocks later the 9-clock hold of the low-power range starts
+    assert list(np.flatnonzero(~valid)) == list(range(18)) + list(range(22, 31))
     assert list(valid) == list(~synthetic.decoder_holds(CLOCKS, [20]))
     assert list(got[valid]) == list(codes[valid])
 
@@ -196,8 +196,8 @@ def test_garbled_events(replay_bench, tmp_path, name, message):
 
 @pytest.mark.parametrize("text, message", [
     ("", "is empty"),
-    ("0 000000 0\n1000 0x0101 1\n", "line 2 is not a time, six code bits and valid"),
-    ("0 000000 0\n1000 000101\n", "line 2 is not a time, six code bits and valid"),
+    ("0 000000 0 1\n1000 0x0101 1 1\n", "line 2 is not a time, six code bits, valid and range_sync"),
+    ("0 000000 0 1\n1000 000101 1\n", "line 2 is not a time, six code bits, valid and range_sync"),
 ])
 def test_garbled_changes(tmp_path, text, message):
     (tmp_path / "changes.txt").write_text(text)

@@ -20,6 +20,7 @@ range ─┴──► bias ─────┘ vtail_fast/low    │ sel_low     
                                                               clk ────►│
                                                                        ▼
                                       range ──► decoder (SystemVerilog) ─► code[5:0], valid
+                                                 └─► range_sync, to the range pin above
 ```
 
 A positive input steers more of the transconductor's current into ring A and
@@ -164,10 +165,14 @@ The clocked benches keep the whole sampler. The convert and settling benches
 write the 30 latch outputs with clk, rst_n and range, and the post script
 replays them through rtl/decoder.sv in Icarus (tb/decoder_replay.sv),
 digitised as ngspice's bridge does (0.6 V, the first time point past it,
-10 ps). Nothing analog reads the decoder in either bench. `make
-decoding-check` runs both benches with the decoder co-simulated through
-d_cosim and requires the replayed code and valid streams of the same run to
-equal the co-simulated ones, clock for clock.
+10 ps). Nothing analog reads the decoder's code or valid in either bench. The
+settling bench drives the circuit's range pin (range_switch) 100 ps after the
+clock edge on which the decoder's range_sync changes, and its post fails
+unless the replayed range_sync equals that pin on every clock from the third
+after reset. `make decoding-check` runs both benches with the decoder
+co-simulated through d_cosim and requires the replayed code, valid and
+range_sync streams of the same run to equal the co-simulated ones, clock for
+clock.
 
 The rejection bench's floor is the largest drift of the frequency difference
 between the halves of a plateau. Where a supply or common-mode shift is below
@@ -181,11 +186,12 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 | vdd, vss | supply | | 1.08 V to 1.32 V, shared with the switching logic |
 | vinp, vinn | input | analog | 0.80 V common mode, ±200 mV differential full scale |
 | iref | input | analog | 10 µA into the pin |
-| range | input | digital | 1 selects the fast range, 0 the low-power range |
+| range | input | digital | range request to the decoder, 1 for the fast range, 0 for the low-power range |
+| range_sync | output | digital | range after the decoder's two-flop synchroniser, which drives the range pin of circuit/isophase.sp |
 | clk | input | digital | sample clock, 200 MHz or 25 MHz |
 | rst_n | input | digital | decoder reset, active low |
 | code[5:0] | output | digital | D = ΔφA − ΔφB, one per clock, three clocks after the sample |
-| valid | output | digital | low after reset, and for 8 clocks once the synchronised range has changed; high for the two clocks of the range synchroniser (open, see signoff/pending) |
+| valid | output | digital | low after reset, and from the clock after range_sync changes for 16 clocks (to the fast range) or 9 clocks (to low power) |
 
 | Block | File | Subcircuit ports |
 |---|---|---|
@@ -196,7 +202,7 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 | strongarm | circuit/strongarm.sp | vdd vss clk inp inn q qb |
 | sampler | circuit/sampler.sp | vdd vss clk ta0 … ta14 tb0 … tb14 sa0 … sa14 sb0 … sb14 |
 | isophase | circuit/isophase.sp | vdd vss vinp vinn iref range clk sa0 … sa14 sb0 … sb14 |
-| decoder | rtl/decoder.sv | clk rst_n range sa[14:0] sb[14:0] code[5:0] valid |
+| decoder | rtl/decoder.sv | clk rst_n range sa[14:0] sb[14:0] range_sync code[5:0] valid |
 
 ## Usage
 
