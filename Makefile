@@ -33,7 +33,7 @@ sim: rtl
 	signoff sim signoff/isophase.toml $(BENCH) --corner $(CORNER)
 
 # replayed against co-simulated decoder, each bench at each corner
-DECODING_BENCHES ?= convert settling
+DECODING_BENCHES ?= convert convert_low_power settling
 DECODING_CORNERS ?= typical slow_cold fast_hot
 DECODING_OUT ?= build/decoding
 

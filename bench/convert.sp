@@ -10,8 +10,11 @@ Rref vdd iref 10meg
 
 * input levels through 1 kOhm
 * Each level lasts 54 clocks, the 20 that the post skips and 34 that it averages.
+* The first lasts 4 clocks more, because valid stays low over the first 22
+* clocks, 4 in reset and 18 after it.
 Vcm cm 0 0.8
-Vhalf half 0 PWL(0 -0.075 270n -0.075 271n -0.02 540n -0.02 541n -0.005 810n -0.005 811n 0.005 1080n 0.005 1081n 0.02 1350n 0.02 1351n 0.075 1620n 0.075)
+Vhalf half 0 PWL(0 -0.1 290n -0.1 291n -0.075 560n -0.075 561n -0.02 830n -0.02 831n -0.005 1100n -0.005
++ 1101n 0.005 1370n 0.005 1371n 0.02 1640n 0.02 1641n 0.075 1910n 0.075 1911n 0.1 2180n 0.1)
 Ep sigp cm half 0 1
 En sign cm half 0 -1
 Rp sigp vinp 1k
@@ -39,7 +42,7 @@ Xload 0
 .save v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14)
 
 .control
-tran 50p 1620n
+tran 50p 2180n
 let vdiff = v(sigp) - v(sign)
 let clk = v(clk)
 set wr_singlescale

@@ -67,13 +67,14 @@ Plan findings
      - Fast to low power with the clock changing from 200 to 25 MHz. During
        the first slow clocks the rings still run fast, wrap modulo 30 and
        give a code of the wrong sign while valid is high.
-     - The decoder synchronises range and holds valid low, with the code at
-       0, for 8 clocks after the synchronised range changes. Valid stays
-       high for the two clocks of the synchroniser (finding C4 of the first
-       circuit review, open).
-     - Settling bench with the decoder in co-simulation, printing
-       wrong_sign_codes. The decoder's own self-checking bench is not built
-       yet.
+     - The decoder synchronises range, and its synchronised range drives
+       the circuit's range switch, so the rings change on the clock where
+       valid drops. Valid stays low, with the code at 0, for 9 clocks after
+       a change to low power and 16 after a change to the fast range
+       (finding C4 of the first circuit review).
+     - Settling bench with the decoder replayed on the saved latch
+       decisions, printing wrong_sign_codes and unsettled_valid_codes. The
+       decoder's own self-checking bench is not built yet.
    * - R6
      - serious
      - settle_to_low_power. An estimate from one rising and one falling
@@ -245,14 +246,25 @@ from the schematic.
    * - C3
      - serious
      - The conversion rows judge only the fast range within +-150 mV.
-     - Open.
-     - Not built yet.
+     - The convert bench holds -200 mV and +200 mV as well. A second deck,
+       convert_low_power, changes to the low-power range at 25 MHz through
+       the decoder and holds -200 mV and +200 mV with at least 16 valid
+       codes a level. Its errors figure has a row of the project's own
+       configuration, conversion_low_power, with the same limit of 0.
+     - convert and convert_low_power benches at the three corners.
    * - C4
      - serious
      - valid stays high for the two synchroniser clocks after a range change
        and returns before the difference has settled.
-     - Open.
-     - signoff/pending, valid_after_range_change.
+     - The decoder's range_sync drives the circuit's range pin, so the rings
+       and the hold change on the same clock. The hold lasts 9 clocks after
+       a change to low power and 16 after a change to the fast range. The
+       settling post counts valid codes that take ring phase from before the
+       frequency difference settled within 1%, and a row of the project's
+       own configuration, valid_after_range_change, holds that count to 0.
+     - Settling bench at the three corners: 0 codes. The post fails unless
+       the bench's range pin equals the replayed range_sync on every clock.
+       With holds of 5 and 4 clocks the same run counts 3 codes (typical).
    * - C5
      - minor
      - The load bottom plates float in the fast range; a change to low power

@@ -288,6 +288,19 @@ def rejection(args):
 
 # settling
 
+def range_follows_decoder(waves, decoded, samples, vdd):
+    """Fail unless the circuit's range pin equals the decoder's range_sync on every clock from the third after reset"""
+    released = crossings(waves.time, waves["rst_n"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
+    if not len(released):
+        raise MeasureError("rst_n never rises, so the decoder never runs")
+    checked = samples[samples > released[0]][2:]
+    differ = np.flatnonzero(decoded.range_at(checked) != logic_at(waves.time, waves["range_switch"], vdd, checked))
+    if len(differ):
+        raise MeasureError(f"range_switch differs from the decoder's range_sync on {len(differ)} clocks, first at "
+                           f"{checked[differ[0]] * NS:.3f} ns, so the bench does not switch the circuit as the decoder does")
+    note(f"range_switch equals the decoder's range_sync on {len(checked)} clocks")
+
+
 def settling(args):
     vdd = supply(args)
     if args.input == 0:
@@ -303,18 +316,11 @@ def settling(args):
         raise MeasureError("the range never toggles")
     note(f"settling: {len(rises)} toggles to fast and {len(falls)} to low power")
 
-    # range pin against the decoder's range_sync, from the third clock after reset
+    # range pin against the decoder
     edges = crossings(time, waves["clk"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
     samples = clock_samples(time, waves["clk"], vdd)
     decoded = decode(waves)
-    released = crossings(time, waves["rst_n"], 1, level=vdd / 2, hysteresis=0.1 * vdd)
-    if not len(released):
-        raise MeasureError("rst_n never rises, so the decoder never runs")
-    checked = samples[samples > released[0]][2:]
-    differ = np.flatnonzero(decoded.range_at(checked) != logic_at(time, waves["range_switch"], vdd, checked))
-    if len(differ):
-        raise MeasureError(f"range_switch differs from the decoder's range_sync on {len(differ)} clocks, first at "
-                           f"{checked[differ[0]] * NS:.3f} ns, so the bench does not switch the circuit as the decoder does")
+    range_follows_decoder(waves, decoded, samples, vdd)
 
     # frequency estimates of the rings
     first = ring_estimate(time, ring_taps(waves, "a"))
@@ -392,12 +398,16 @@ def settling(args):
 
 def convert(args):
     vdd = supply(args)
-    waves = load(args, "convert.txt", ["clk", "vdiff", *DECODER_INPUTS])
+    switched = args.waves != "convert"
+    waves = load(args, f"{args.waves}.txt", ["clk", "vdiff", *DECODER_INPUTS, *(["range_switch"] if switched else [])])
     time = waves.time
 
     # sample every clock
     samples = clock_samples(time, waves["clk"], vdd)
-    codes, valid = decode(waves).at(samples)
+    decoded = decode(waves)
+    codes, valid = decoded.at(samples)
+    if switched:
+        range_follows_decoder(waves, decoded, samples, vdd)
 
     # A ramp between levels lasts far less than one clock period, so that is the shortest plateau kept.
     period = float(np.median(np.diff(samples)))
@@ -413,9 +423,9 @@ def convert(args):
     for group in group_levels(inputs, TOLERANCE):
         level = float(np.mean([inputs[index] for index in group]))
         level_codes = np.concatenate([kept[index] for index in group])
-        if len(level_codes) < FEWEST_SAMPLES:
+        if len(level_codes) < args.fewest:
             raise MeasureError(f"vdiff {level:+.4f} V has {len(level_codes)} valid codes after the first {args.skip} "
-                               f"clocks, fewer than {FEWEST_SAMPLES}")
+                               f"clocks, fewer than {args.fewest}")
         levels.append(level)
         means.append(float(np.mean(level_codes)))
         note(f"vdiff {level:+.4f} V: mean code {means[-1]:+.4f} from {len(level_codes)} valid clocks")
@@ -527,6 +537,9 @@ def arguments(argv):
     bench.add_argument("--smooth-low-power", type=float, help="the same after a toggle to low power (default: --smooth)")
     bench = benches.add_parser("convert", parents=[common])
     bench.add_argument("--skip", type=int, default=8, help="clocks skipped at the start of each level")
+    bench.add_argument("--fewest", type=int, default=FEWEST_SAMPLES, help="fewest valid codes a level")
+    bench.add_argument("--waves", default="convert", help="waveform file without .txt; any other than convert must hold "
+                       "range_switch, the circuit's range pin, which is checked against the decoder")
     bench = benches.add_parser("startup", parents=[common])
     bench.add_argument("--final", type=float, default=300e-9, help="window in s at the end of each file for the final frequency")
     bench.add_argument("--final-low-power", type=float, help="the same for the low-power file (default: --final)")

@@ -210,7 +210,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m isophase.replay", description="Replay or check the decoder of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
     check = commands.add_parser("compare", help="compare the replayed codes of a co-simulated run with its own")
-    check.add_argument("bench", choices=["convert", "settling"])
+    check.add_argument("bench", choices=["convert", "convert_low_power", "settling"])
     check.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     check.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in V (default: $SIGNOFF_VDD)")
     deck = commands.add_parser("deck", help="write a variant of a deck with the decoder co-simulated")

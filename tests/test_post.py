@@ -398,11 +398,13 @@ def level_codes(mean, generator):
     return codes
 
 
-def convert_file(synthetic, folder, means, counted=COUNTED):
+def convert_file(synthetic, folder, means, counted=COUNTED, waves="convert", pin_lag=0):
     """Each level holds 8 clocks of a wrong code first, then the counted ones
 
-    The decoder holds valid low over the first 10 clocks, after reset, and over 8 clocks after each of two range
-    toggles in the third level. Those clocks come between the counted ones.
+    The decoder holds valid low over the first 18 clocks, after reset, and after each of two range toggles in the
+    third level, 9 clocks after the first and 16 after the second. Those clocks come between the counted ones.
+    A file named other than convert also holds range_switch, the circuit's range pin, which follows the decoder's
+    range_sync 100 ps after its clock edge, pin_lag clocks late.
     """
     generator = np.random.default_rng(3)
     period = 5e-9
@@ -433,7 +435,11 @@ def convert_file(synthetic, folder, means, counted=COUNTED):
     columns = {"time": time, "clk": np.interp(time, clock_times, clock_values), "range": np.interp(time, range_times, range_values),
                "vdiff": np.interp(time, vdiff_times, vdiff_values)}
     columns |= synthetic.decoder_columns(time, edges[:-1], codes, SUPPLY)
-    synthetic.write_waves(folder / "convert.txt", columns)
+    if waves != "convert":
+        switch_times, switch_values = synthetic.staircase(
+            [(0.0, SUPPLY)] + [(edges[clock + 1 + pin_lag] + 0.1e-9, SUPPLY * number) for number, clock in enumerate(toggles)], 50e-12)
+        columns["range_switch"] = np.interp(time, switch_times, switch_values)
+    synthetic.write_waves(folder / f"{waves}.txt", columns)
 
 
 def test_convert(synthetic, replay_bench, tmp_path, capsys):
@@ -457,6 +463,18 @@ def test_convert_counts_wrong_sign_and_order(synthetic, replay_bench, tmp_path, 
     code, figures, err = run_post(capsys, tmp_path, "convert")
     assert code == 0, err
     assert figures["errors"] == errors
+
+
+def test_convert_checks_the_range_pin(synthetic, replay_bench, tmp_path, capsys):
+    convert_file(synthetic, tmp_path, [38 * level for level in CONVERT_LEVELS], waves="convert_low_power")
+    code, figures, err = run_post(capsys, tmp_path, "convert", "--waves", "convert_low_power", "--fewest", 16)
+    assert code == 0, err
+    assert figures["errors"] == 0
+
+    convert_file(synthetic, tmp_path, [38 * level for level in CONVERT_LEVELS], waves="convert_low_power", pin_lag=1)
+    code, figures, err = run_post(capsys, tmp_path, "convert", "--waves", "convert_low_power", "--fewest", 16)
+    assert code == 1 and not figures
+    assert "range_switch differs from the decoder's range_sync on 2 clocks" in err
 
 
 def test_convert_needs_32_valid_codes(synthetic, replay_bench, tmp_path, capsys):
