@@ -142,9 +142,10 @@ instead of giving a figure.
 |---|---|---|---|
 | tuning | fast and low-power frequencies and swings, at 0, −200 and +200 mV in each range | latch load, clock held | 6.6 µs |
 | rejection | PSRR, CMRR, ring mismatch (10 samples) | latch load, clock held | 1.15 µs |
-| settling | both range changes, wrong-sign codes, swing of both tail gate lines | whole sampler, clocked | 2.05 µs |
+| settling | both range changes, wrong-sign codes, valid codes while the rings settle, swing of both tail gate lines | whole sampler, clocked | 2.05 µs |
 | power | fast and low-power supply power | whole sampler, clocked | 0.72 µs |
-| convert | conversion errors | whole sampler, clocked | 1.62 µs |
+| convert | conversion errors, fast range, eight levels from −200 mV to +200 mV | whole sampler, clocked | 2.18 µs |
+| convert_low_power | conversion errors, low-power range after a change, −200 mV and +200 mV | whole sampler, clocked | 2.18 µs |
 | startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
 
 The tuning and rejection benches hold the sampler's clock low, and load each
@@ -161,15 +162,16 @@ K_CM and the gain. In its run the frequencies agreed within 0.002% and K_VP,
 K_CM and the gain within 0.27%, and the same seed gave the same ring
 mismatch with either load.
 
-The clocked benches keep the whole sampler. The convert and settling benches
-write the 30 latch outputs with clk, rst_n and range, and the post script
+The clocked benches keep the whole sampler. The convert, convert_low_power
+and settling benches write the 30 latch outputs with clk, rst_n and range, and the post script
 replays them through rtl/decoder.sv in Icarus (tb/decoder_replay.sv),
 digitised as ngspice's bridge does (0.6 V, the first time point past it,
-10 ps). Nothing analog reads the decoder's code or valid in either bench. The
-settling bench drives the circuit's range pin (range_switch) 100 ps after the
-clock edge on which the decoder's range_sync changes, and its post fails
-unless the replayed range_sync equals that pin on every clock from the third
-after reset. `make decoding-check` runs both benches with the decoder
+10 ps). Nothing analog reads the decoder's code or valid in these benches.
+The settling and convert_low_power benches drive the circuit's range pin
+(range_switch) 100 ps after the clock edge on which the decoder's range_sync
+changes, and their posts fail unless the replayed range_sync equals that pin
+on every clock from the third after reset. `make decoding-check` runs the
+three benches with the decoder
 co-simulated through d_cosim and requires the replayed code, valid and
 range_sync streams of the same run to equal the co-simulated ones, clock for
 clock.
