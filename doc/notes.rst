@@ -536,3 +536,21 @@ Settling fell most, from 2.98 us to 2.05 us of transient, because the held
 loads removed the slow tail after the change to fast. The 30 rejection runs
 still start first, and the fault runs alone after the rows (4.4 minutes).
 The longest single run was start-up at slow_cold (15.3 CPU-minutes).
+
+Valid codes during a range change
+---------------------------------
+
+The first decoder synchronised range for its hold, while the bench drove the
+circuit's range switch straight from the request. valid therefore stayed
+high for the two synchroniser clocks while the rings already changed, and
+after a change to the fast range it came back after 8 fast clocks, at a
+time when the frequency difference of the first circuit still needed about
+170 ns to settle. The decoder now drives the range switch with its own
+synchronised range (range_sync), so the rings and the hold change on the
+same clock, and holds valid low for 9 clocks after a change to low power and
+16 after a change to the fast range. The settling post counts each valid
+code whose two latch decisions span a moment before the frequency
+difference settled within 1%. At the three corners that count is 0, with
+the difference settled in 142 ns to 148 ns (to low power) and 21 ns to 27 ns
+(to fast) in single settling runs. Replayed on the typical run, holds of 5
+and 4 clocks give 3 such codes, all after the change to low power.
