@@ -123,3 +123,41 @@ XMh14 c14 sel_fast vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xw14 t14 vss cparasitic c=4f
 
 .ends
+
+* multi-edge clear
+* With one edge, taps 0, 5 and 10 are never high together, nor are taps 0, 3, 6, 9 and 12.
+* With three or five edges one group is in phase, its stack outweighs a pull-up that follows
+* the rail, and a one-shot holds tap 0 low until the ring has emptied.
+.subckt ring_clear vdd vss rail t0 t3 t5 t6 t9 t10 t12
+
+* tap stacks
+XMd0 sense_0 t0 vss vss sg13_lv_nmos w=0.3u l=0.5u  ; stage length, at 0.13u it passes a tenth as much at the low-power rail
+XMd1 sense_5 t5 sense_0 vss sg13_lv_nmos w=0.3u l=0.5u  ; 0.5% of the stage gate area on each sensed tap
+XMd2 sense3 t10 sense_5 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd3 sense_3 t3 sense_0 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd4 sense_6 t6 sense_3 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd5 sense_9 t9 sense_6 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd6 sense5 t12 sense_9 vss sg13_lv_nmos w=0.3u l=0.5u
+
+* pull-ups that follow the rail
+XMb mirror rail vss vss sg13_lv_nmos w=0.15u l=0.5u  ; gate on the rail, the taps' high level, so it tracks the stacks over range and corner
+XMm mirror mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMu3 sense3 mirror vdd vdd sg13_lv_pmos w=0.5u l=1u  ; 1/40 of the reference, near the geometric mean of the one- and three-edge stack currents
+XMu5 sense5 mirror vdd vdd sg13_lv_pmos w=0.15u l=1u  ; 1/133 of the reference, the five-device stack is weaker
+
+* trigger
+XMip3 fire sense3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMip5 fire sense5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMin3 fire sense3 fire_5 vss sg13_lv_nmos w=0.3u l=0.13u
+XMin5 fire_5 sense5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* hold timer
+XMk hold fire vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMv hold mirror vdd vdd sg13_lv_pmos w=1.5u l=1u  ; 1/13 of the reference, holds tap 0 past the half period the ring needs to empty
+XCh hold vss cap_cmim w=4u l=4u
+
+* clear gate
+XMjp clear hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMjn clear hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMf t0 clear vss vss sg13_lv_nmos w=1u l=0.13u ng=2  ; full-supply gate sinks the whole ring current, two fingers halve the drain on tap 0
+.ends

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from isophase.measure import (STAGES, band_exit, clock_samples, difference, ending_by, group_levels, plateaus, ring_drift,
-                              ring_estimate, ring_frequency, running_mean, settling_time)
+                              ring_estimate, ring_frequency, running_mean, settling_time, stage_crossings)
 from isophase.replay import DECODER_INPUTS, decode
 from isophase.waves import MeasureError, crossings, logic, read
 
@@ -19,6 +19,7 @@ MHZ = 1e-6
 NS = 1e9
 REJECTION_CAP = 200.0
 FEWEST_SAMPLES = 32
+PAUSE = 4
 TAPS = [f"t{ring}{tap}" for ring in "ab" for tap in range(STAGES)]
 
 
@@ -462,9 +463,71 @@ def startup(args):
     return figures
 
 
+# three edges
+
+def one_edge_time(time, taps, what):
+    """Time from which the ring switches its stages in order and without a pause, 0 if it does throughout"""
+    series, _ = stage_crossings(time, taps, time[0], time[-1], what)
+    moments = np.concatenate(series)
+    stages = np.concatenate([np.full(len(found), number // 2) for number, found in enumerate(series)])
+    order = np.argsort(moments, kind="stable")
+    moments, stages = moments[order], stages[order]
+    if len(moments) < 2:
+        raise MeasureError(f"{what}: {len(moments)} stage crossings in the whole run")
+
+    # A ring held by its clear stops with its stages in order, so a gap much longer than the usual stage
+    # delay also counts as a crossing out of order.
+    steps = np.diff(moments)
+    usual = float(np.median(steps[len(steps) // 2:]))
+    wrong = np.flatnonzero((np.diff(stages) % STAGES != 1) | (steps > PAUSE * usual))
+    return float(moments[wrong[-1] + 1]) if len(wrong) else 0.0
+
+
+def three_edge(args):
+    vdd = supply(args)
+    waves = load(args, "three_edge.txt", [*DECODER_INPUTS, *TAPS])
+    time = waves.time
+
+    # last crossing out of order in each ring
+    cleared = {}
+    for ring in "ab":
+        cleared[ring] = one_edge_time(time, ring_taps(waves, ring), f"ring {ring.upper()}")
+        note(f"three_edge: ring {ring.upper()} runs with one edge from {cleared[ring] * NS:.1f} ns")
+    start = max(cleared.values()) + args.settle
+    if start + args.window > time[-1]:
+        raise MeasureError(f"the rings run with one edge from {max(cleared.values()) * NS:.1f} ns, too late for "
+                           f"{args.settle * NS:.0f} ns of settling and a {args.window * NS:.0f} ns window before the end")
+
+    # mean code against the rings' own frequency difference
+    # Both rings start alike and carry no mismatch, so the input sets the difference that the code must follow.
+    stop = time[-1]
+    first, second = ring_frequencies(waves, start, stop, "window after the clear")
+    samples = clock_samples(time, waves["clk"], vdd)
+    samples = samples[(samples >= start) & (samples <= stop)]
+    codes, valid = decode(waves).at(samples)
+    if valid.sum() < FEWEST_SAMPLES:
+        raise MeasureError(f"{int(valid.sum())} valid codes from {start * NS:.1f} ns, fewer than {FEWEST_SAMPLES}")
+    period = float(np.median(np.diff(samples)))
+    expected = 2 * STAGES * (first - second) * period
+    mean = float(np.mean(codes[valid]))
+    error = mean - expected
+    note(f"three_edge: {int(valid.sum())} valid codes from {start * NS:.1f} ns, mean {mean:+.4f} against {expected:+.4f} "
+         f"from ring A at {first * MHZ:.4f} MHz and ring B at {second * MHZ:.4f} MHz")
+
+    return [
+        ("one_edge_a_ns", cleared["a"] * NS),
+        ("one_edge_b_ns", cleared["b"] * NS),
+        ("one_edge_ns", max(cleared.values()) * NS),
+        ("valid_codes", int(valid.sum())),
+        ("code_error_lsb", error),
+        ("code_correct", int(abs(error) <= args.tolerance)),
+    ]
+
+
 # command line
 
-BENCHES = {"tuning": tuning, "rejection": rejection, "settling": settling, "convert": convert, "startup": startup}
+BENCHES = {"tuning": tuning, "rejection": rejection, "settling": settling, "convert": convert, "startup": startup,
+           "three_edge": three_edge}
 
 
 def arguments(argv):
@@ -503,6 +566,11 @@ def arguments(argv):
     bench.add_argument("--smooth-low-power", type=float, help="the same for the low-power file (default: --smooth)")
     bench.add_argument("--drift", type=float, default=1e-3, help="largest change of a ring's frequency, relative, from the "
                        "first half of the final window to the second")
+    bench = benches.add_parser("three_edge", parents=[common])
+    bench.add_argument("--settle", type=float, default=50e-9, help="time in s after both rings run with one edge before the "
+                       "code window")
+    bench.add_argument("--window", type=float, default=200e-9, help="shortest window in s for the mean code")
+    bench.add_argument("--tolerance", type=float, default=0.1, help="largest error in LSB of the mean code")
     return parser.parse_args(argv)
 
 

@@ -57,6 +57,19 @@ LOAD_CAPACITOR = Device("low-power stage load, a gate", "nmos", 17e-6, 5e-6)
 LOAD_SWITCH = Device("stage load switch", "nmos", 4e-6, 0.13e-6)
 LOAD_HOLD = Device("stage load hold, fast range", "nmos", 0.3e-6, 0.13e-6)
 
+# multi-edge clear
+CLEAR_STACK = Device("clear tap stack", "nmos", 0.3e-6, 0.5e-6)
+CLEAR_REFERENCE = Device("clear reference, gate on the rail", "nmos", 0.15e-6, 0.5e-6)
+CLEAR_MIRROR = Device("clear mirror diode", "pmos", 20e-6, 1e-6, 2)
+CLEAR_PULL_UP_THREE = Device("clear pull-up, three edges", "pmos", 0.5e-6, 1e-6)
+CLEAR_PULL_UP_FIVE = Device("clear pull-up, five edges", "pmos", 0.15e-6, 1e-6)
+CLEAR_HOLD_CHARGE = Device("clear hold charge", "pmos", 1.5e-6, 1e-6)
+CLEAR_HOLD_CAPACITOR = Passive("clear hold capacitor", "cap_cmim", 4e-6, 4e-6)
+CLEAR_LOGIC_NMOS = Device("clear logic nmos", "nmos", 0.3e-6, 0.13e-6)
+CLEAR_LOGIC_PMOS = Device("clear logic pmos", "pmos", 0.3e-6, 0.13e-6)
+CLEAR_DRIVER_PMOS = Device("clear gate driver pmos", "pmos", 0.5e-6, 0.13e-6)
+CLEAR_SWITCH = Device("clear switch on tap 0", "nmos", 1e-6, 0.13e-6, 2)
+
 # fast slice
 FAST_PAIR = Device("fast pair", "nmos", 96e-6, 1e-6, 8)
 FAST_DEGENERATION = Passive("fast R_D", "rppd", 2e-6, 12e-6)
@@ -79,14 +92,19 @@ REFERENCE_DIODE = Device("reference diode", "nmos", 14e-6, 4e-6, 2)
 TAIL_LINE_FILTER = Passive("tail line filter, each line", "rppd", 0.5e-6, 19e-6)
 TAIL_LINE_CANCEL = Device("fast tail line charge cancel", "nmos", 48e-6, 4e-6, 4)
 
-SIZES = [RING_NMOS, RING_PMOS, LOAD_CAPACITOR, LOAD_SWITCH, LOAD_HOLD, FAST_PAIR, FAST_DEGENERATION, FAST_SWITCH, FAST_TAIL,
+SIZES = [RING_NMOS, RING_PMOS, LOAD_CAPACITOR, LOAD_SWITCH, LOAD_HOLD, CLEAR_STACK, CLEAR_REFERENCE, CLEAR_MIRROR,
+         CLEAR_PULL_UP_THREE, CLEAR_PULL_UP_FIVE, CLEAR_HOLD_CHARGE, CLEAR_HOLD_CAPACITOR, CLEAR_LOGIC_NMOS,
+         CLEAR_LOGIC_PMOS, CLEAR_DRIVER_PMOS, CLEAR_SWITCH, FAST_PAIR, FAST_DEGENERATION, FAST_SWITCH, FAST_TAIL,
          LOW_PAIR, LOW_DEGENERATION, LOW_TAIL, MIRROR_DIODE, MIRROR_OUTPUT, REFERENCE_DIODE,
          TAIL_LINE_FILTER, TAIL_LINE_CANCEL]
 
 # instances that carry each size
 INSTANCES = {
     "ring.sp": [(r"XMn\d+", RING_NMOS), (r"XMp\d+", RING_PMOS), (r"XMc\d+", LOAD_CAPACITOR), (r"XMs\d+", LOAD_SWITCH),
-                (r"XMh\d+", LOAD_HOLD)],
+                (r"XMh\d+", LOAD_HOLD), (r"XMd\d", CLEAR_STACK), ("XMb", CLEAR_REFERENCE), ("XMm", CLEAR_MIRROR),
+                ("XMu3", CLEAR_PULL_UP_THREE), ("XMu5", CLEAR_PULL_UP_FIVE), ("XMv", CLEAR_HOLD_CHARGE),
+                ("XCh", CLEAR_HOLD_CAPACITOR), ("XMin3|XMin5|XMk|XMjn", CLEAR_LOGIC_NMOS),
+                ("XMip3|XMip5", CLEAR_LOGIC_PMOS), ("XMjp", CLEAR_DRIVER_PMOS), ("XMf", CLEAR_SWITCH)],
     "transconductor.sp": [
         ("XMfp|XMfn", FAST_PAIR), ("XRf", FAST_DEGENERATION), ("XMsfp|XMsfn", FAST_SWITCH), ("XMtfp|XMtfn", FAST_TAIL),
         ("XMlp|XMln", LOW_PAIR), ("XRl", LOW_DEGENERATION), ("XMtlp|XMtln", LOW_TAIL),

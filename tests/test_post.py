@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from isophase.measure import STAGES
-from isophase.post import main, rejection_db
+from isophase.post import main, one_edge_time, rejection_db
 
 SUPPLY = 1.2
 ROOT = Path(__file__).resolve().parents[1]
@@ -498,6 +498,49 @@ def test_startup_fails_before_the_ring_settles(synthetic, tmp_path, capsys):
     code, figures, err = run_post(capsys, tmp_path, "startup", "--final", 1e-6)
     assert code == 1 and not figures
     assert "ring B, final window of startup_fast.txt: the frequency drifts" in err
+
+
+# three edges
+
+def mode_taps(time, switch, delay=0.65e-9, rail=0.6):
+    """Taps of a ring with three edges five stages apart up to switch, and with one edge after it"""
+    edges = np.where(time < switch, 3, 1)
+    period = 2 * STAGES * delay / edges
+    taps = []
+    for tap in range(STAGES):
+        phase = 2 * np.pi * (time - tap * delay) / period + np.pi * tap
+        taps.append(rail / 2 * (1 + np.tanh(4 * np.sin(phase))))
+    return taps
+
+
+def test_one_edge_time(synthetic):
+    time = synthetic.time_grid(0, 400e-9, step=20e-12)
+    switch = 150e-9
+    cleared = one_edge_time(time, mode_taps(time, switch), "ring A")
+    print(f"one edge from {cleared * 1e9:.2f} ns")
+    assert switch - 10e-9 < cleared < switch + 20e-9
+    assert one_edge_time(time, mode_taps(time, -1.0), "ring A") == 0.0
+
+
+def test_one_edge_time_waits_for_a_held_ring(synthetic):
+    # hold every tap from 100 ns to 180 ns, as the clear does, with one edge before and after
+    time = synthetic.time_grid(0, 400e-9, step=20e-12)
+    held = np.clip(time, None, 100e-9) + np.clip(time - 180e-9, 0, None)
+    cleared = one_edge_time(time, mode_taps(held, -1.0), "ring A")
+    print(f"one edge from {cleared * 1e9:.2f} ns")
+    assert 180e-9 <= cleared < 185e-9
+
+
+def test_three_edge_fails_on_a_ring_that_keeps_three_edges(synthetic, tmp_path):
+    time = synthetic.time_grid(0, 400e-9, step=20e-12)
+    columns = {"time": time, "clk": np.zeros(len(time)), "rst_n": np.full(len(time), SUPPLY),
+               "range": np.full(len(time), SUPPLY)}
+    columns |= {f"s{ring}{tap}": np.zeros(len(time)) for ring in "ab" for tap in range(STAGES)}
+    for ring, switch in (("a", 100e-9), ("b", 1.0)):
+        columns |= {f"t{ring}{tap}": voltage for tap, voltage in enumerate(mode_taps(time, switch))}
+    synthetic.write_waves(tmp_path / "three_edge.txt", columns)
+    code = main(["three_edge", "--dir", str(tmp_path), "--vdd", str(SUPPLY)])
+    assert code == 1
 
 
 # unusable input
