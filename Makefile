@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all rtl sizing convert sim decoding-check fixture-check kv-sweep test pytest signoff pending clean
+.PHONY: all rtl sizing convert sim decoding-check fixture-check kv-sweep clear-check test pytest signoff pending clean
 
 all: rtl sizing convert
 
@@ -86,6 +86,17 @@ kv-sweep: build/variants/tuning_sweep.sp
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h "monotonic\|_min_mhz\|_max_mhz\|_swing_mhz" build/kv/*/spec/tuning_sweep/*/post.log; exit $$status
+
+build/variants/five_edge.sp: bench/three_edge.sp isophase/decks.py
+	$(PYTHON) -m isophase.decks five_edges $< $@
+
+# multi-edge clear: the ring alone, then the whole circuit with five edges in ring B
+clear-check: rtl build/variants/five_edge.sp
+	@mkdir -p build/five_edge; status=0; $(PYTHON) -m isophase.clearing || status=1; pids=""; for corner in $(CORNERS); do \
+	  signoff sim $(VARIANTS) five_edge --corner $$corner --out build/five_edge/$$corner > build/five_edge/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h "one_edge_ns\|code_error_lsb" build/five_edge/*/spec/five_edge/*/post.log; exit $$status
 
 # tests and sign-off
 # The unit tests run beside the sign-off, sharing its cores, and their log

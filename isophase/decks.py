@@ -19,6 +19,9 @@ LOW_POWER_FULL_SCALE = 1.9e-6
 LOW_POWER = 1.3e-6
 RAMP = 2e-9
 
+# ring B of the three-edge bench started with five edges, at taps 0, 3, 6, 9 and 12
+FIVE_EDGES = ".ic " + " ".join(f"v(xdut.tb{tap})={0.55 if tap % 3 == 1 else 0}" for tap in range(15))
+
 
 class DeckError(Exception):
     pass
@@ -98,9 +101,15 @@ def with_levels(text, levels):
     return rooted(text)
 
 
+def with_five_edges(text):
+    """The three-edge bench with ring B started with five edges instead of three"""
+    text = replace_statement(text, r"\.ic\s+v\(xdut\.tb0\)", FIVE_EDGES, "starts of ring B")
+    return rooted(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isophase.decks", description="Write a variant of a bench deck.")
-    parser.add_argument("variant", choices=["sampler", "levels"])
+    parser.add_argument("variant", choices=["sampler", "levels", "five_edges"])
     parser.add_argument("deck", type=Path)
     parser.add_argument("out", type=Path)
     parser.add_argument("--levels", default="-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2", help="input levels in V, for levels")
@@ -109,6 +118,8 @@ def main(argv=None):
         text = args.deck.read_text()
         if args.variant == "sampler":
             text = with_sampler(text)
+        elif args.variant == "five_edges":
+            text = with_five_edges(text)
         else:
             text = with_levels(text, [float(level) for level in args.levels.split(",")])
     except (OSError, ValueError, DeckError) as error:

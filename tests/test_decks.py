@@ -110,3 +110,17 @@ def test_compare_fails_on_a_run_without_figures(tmp_path):
         compare.figures(tmp_path / "first")
     with pytest.raises(compare.CompareError, match="holds no run"):
         compare.figures(tmp_path / "second")
+
+
+def test_five_edge_variant_starts_ring_b_with_five_edges():
+    text = decks.with_five_edges((ROOT / "bench/three_edge.sp").read_text())
+    starts = {}
+    for ring in "ab":
+        line = next(line for line in text.splitlines() if line.startswith(f".ic v(xdut.t{ring}0)"))
+        starts[ring] = [float(value) for value in re.findall(rf"v\(xdut\.t{ring}\d+\)=(\S+)", line)]
+    print(starts)
+    for ring, spacing in (("a", 5), ("b", 3)):
+        levels = starts[ring]
+        edges = [tap for tap in range(15) if levels[tap] == levels[tap - 1]]
+        assert edges == list(range(0, 15, spacing))
+    assert ".include bench/loads.sp" in text
