@@ -51,8 +51,9 @@ def replace_statement(text, pattern, replacement, what):
 
 
 def rooted(text):
-    """Includes of bench files named from the project's root, so that the deck can sit in build/"""
-    return re.sub(r"(?im)^\.include\s+(?!/|\$ROOT|\.\./)(\S+)", r".include bench/\1", text)
+    """Includes of bench and circuit files named from the project's root, so that the deck can sit in build/"""
+    text = re.sub(r"(?im)^\.include\s+\.\./(\S+)", r".include \1", text)
+    return re.sub(r"(?im)^\.include\s+(?!/|\$ROOT|circuit/)(\S+)", r".include bench/\1", text)
 
 
 def with_sampler(text):
