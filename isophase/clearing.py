@@ -9,7 +9,6 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -229,11 +228,6 @@ def thresholds(simulator):
 
 # report
 
-def clear_time(result):
-    """Time from which the ring runs with one edge again"""
-    return result["one_edge"]
-
-
 def print_clearing(cases, results):
     note("clearing time, ns, from a start with three or five edges")
     note(f"  {'corner':<12}{'range':<12}{'uA':>8}{'edges':>7}{'fired':>9}{'one edge':>10}")
@@ -241,7 +235,7 @@ def print_clearing(cases, results):
         result = results[case.name]
         fired = "-" if result["fired"] is None else f"{result['fired'] * 1e9:.1f}"
         note(f"  {case.corner:<12}{case.range_name:<12}{case.current * 1e6:>8.1f}{case.edges:>7}{fired:>9}"
-             f"{clear_time(result) * 1e9:>10.1f}")
+             f"{result['one_edge'] * 1e9:>10.1f}")
 
 
 def print_margins(cases, results, threshold):
@@ -260,7 +254,7 @@ def print_margins(cases, results, threshold):
     for case in cases:
         if case.edges == 1:
             continue
-        note(f"  {case.name:<32}{clear_time(results[case.name]) * 1e9:>10.1f}")
+        note(f"  {case.name:<32}{results[case.name]['one_edge'] * 1e9:>10.1f}")
 
 
 def print_spread(cases, results):
