@@ -131,25 +131,25 @@ Xw14 t14 vss cparasitic c=4f
 .subckt ring_clear vdd vss rail t0 t3 t5 t6 t9 t10 t12
 
 * tap stacks
-XMd0 sense_0 t0 vss vss sg13_lv_nmos w=0.3u l=0.5u  ; stage length, at 0.13u it passes a tenth as much at the low-power rail
-XMd1 sense_5 t5 sense_0 vss sg13_lv_nmos w=0.3u l=0.5u  ; 0.5% of the stage gate area on each sensed tap
-XMd2 sense3 t10 sense_5 vss sg13_lv_nmos w=0.3u l=0.5u
-XMd3 sense_3 t3 sense_0 vss sg13_lv_nmos w=0.3u l=0.5u
-XMd4 sense_6 t6 sense_3 vss sg13_lv_nmos w=0.3u l=0.5u
-XMd5 sense_9 t9 sense_6 vss sg13_lv_nmos w=0.3u l=0.5u
-XMd6 sense5 t12 sense_9 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd0 stack_0 t0 vss vss sg13_lv_nmos w=0.3u l=0.5u  ; stage length, at 0.13u it passes a tenth as much at the low-power rail
+XMd1 stack_5 t5 stack_0 vss sg13_lv_nmos w=0.3u l=0.5u  ; 0.5% of the stage gate area on each sensed tap
+XMd2 sense_three t10 stack_5 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd3 stack_3 t3 stack_0 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd4 stack_6 t6 stack_3 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd5 stack_9 t9 stack_6 vss sg13_lv_nmos w=0.3u l=0.5u
+XMd6 sense_five t12 stack_9 vss sg13_lv_nmos w=0.3u l=0.5u
 
 * pull-ups that follow the rail
 XMb mirror rail vss vss sg13_lv_nmos w=0.15u l=0.5u  ; gate on the rail, the taps' high level, so it tracks the stacks over range and corner
 XMm mirror mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-XMu3 sense3 mirror vdd vdd sg13_lv_pmos w=0.5u l=1u  ; 1/40 of the reference, near the geometric mean of the one- and three-edge stack currents
-XMu5 sense5 mirror vdd vdd sg13_lv_pmos w=0.15u l=1u  ; 1/133 of the reference, the five-device stack is weaker
+XMu3 sense_three mirror vdd vdd sg13_lv_pmos w=0.5u l=1u  ; 1/40 of the reference, near the geometric mean of the one- and three-edge stack currents
+XMu5 sense_five mirror vdd vdd sg13_lv_pmos w=0.15u l=1u  ; 1/133 of the reference, the five-device stack is weaker
 
 * trigger
-XMip3 fire sense3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMip5 fire sense5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMin3 fire sense3 fire_5 vss sg13_lv_nmos w=0.3u l=0.13u
-XMin5 fire_5 sense5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMip3 fire sense_three vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMip5 fire sense_five vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMin3 fire sense_three fire_stack vss sg13_lv_nmos w=0.3u l=0.13u
+XMin5 fire_stack sense_five vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * hold timer
 XMk hold fire vss vss sg13_lv_nmos w=0.3u l=0.13u

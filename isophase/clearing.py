@@ -73,7 +73,7 @@ def ring_deck(simulator, case):
     ]
     if case.clear:
         lines.append("Xclear vdd 0 rail " + " ".join(f"t{tap}" for tap in SENSED) + " ring_clear")
-        nodes += ["xclear.sense3", "xclear.sense5", "xclear.clear"]
+        nodes += ["xclear.sense_three", "xclear.sense_five", "xclear.clear"]
     vectors = " ".join(f"v({node})" for node in nodes)
     lines += [
         f".ic v(rail)={rail:.3f} {levels}",
@@ -101,8 +101,8 @@ def threshold_deck(simulator, corner):
         f"Vdd vdd 0 {supply}",
         "Vrail rail 0 0.5",
         "Xclear vdd 0 rail 0 0 0 0 0 0 0 ring_clear",
-        f"Vsense3 xclear.sense3 0 {supply}",
-        f"Vsense5 xclear.sense5 0 {supply}",
+        f"Vsense3 xclear.sense_three 0 {supply}",
+        f"Vsense5 xclear.sense_five 0 {supply}",
         ".control",
         "set num_threads=1",
         f"dc vsense3 0 {supply} 0.002",
@@ -168,7 +168,7 @@ def measure(folder, case):
     result["frequency"] = 1 / (2 * delays.sum())
     result["spread"] = (delays.max() - delays.min()) / delays.mean()
     if case.clear:
-        result["sense"] = min(float(waves["xclear.sense3"][inside].min()), float(waves["xclear.sense5"][inside].min()))
+        result["sense"] = min(float(waves["xclear.sense_three"][inside].min()), float(waves["xclear.sense_five"][inside].min()))
         fired = crossings(time, waves["xclear.clear"], 1, CORNERS[case.corner].supply / 2)
         result["fired"] = float(fired[0]) if len(fired) else None
     return result
