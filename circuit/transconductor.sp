@@ -5,13 +5,13 @@
 * fast slice input pair
 XMfp da vinp sfp vss sg13_lv_nmos w=96u l=1u ng=8  ; near weak inversion, modulation holds at hot, sigma VT 0.4 mV
 XMfn db vinn sfn vss sg13_lv_nmos w=96u l=1u ng=8
-XRf sfp sfn vss rppd w=2u l=12u  ; 1.6 kOhm, +-80% current at 200 mV at every corner
+XRf sfp sfn vss rppd w=2u l=8u  ; 1.04 kOhm, +-72% current at 200 mV at fast_hot with the gate drop current
 
 * fast tails behind range switches
 XMsfp sfp sel_fast kfp vss sg13_lv_nmos w=20u l=0.13u ng=2  ; 4 mV at 56 uA, the tail gate line is not switched
 XMsfn sfn sel_fast kfn vss sg13_lv_nmos w=20u l=0.13u ng=2
-XMtfp kfp vtail_fast vss vss sg13_lv_nmos w=72u l=4u ng=8  ; 52 uA from the 10 uA diode, V_DSAT under 0.15 V
-XMtfn kfn vtail_fast vss vss sg13_lv_nmos w=72u l=4u ng=8
+XMtfp kfp vtail_fast vss vss sg13_lv_nmos w=63u l=4u ng=8  ; 52 uA, with the gate drop current the ring current of 72 um tails
+XMtfn kfn vtail_fast vss vss sg13_lv_nmos w=63u l=4u ng=8
 
 * low-power slice input pair
 XMlp da vinp slp vss sg13_lv_nmos w=32u l=1u ng=4  ; same current density as the fast pair
@@ -23,11 +23,27 @@ XMtlp slp vtail_low vss vss sg13_lv_nmos w=24u l=4u ng=4  ; 19 uA at the fast ta
 XMtln sln vtail_low vss vss sg13_lv_nmos w=24u l=4u ng=4
 
 * tune mirror A
-XMda da da vdd vdd sg13_lv_pmos w=150u l=1u ng=10  ; low V_SG for the input pair's drain room at full scale
-XMra rail_a da vdd vdd sg13_lv_pmos w=300u l=1u ng=20  ; 1:2, long channel for R_thev
+XMda da ga vdd vdd sg13_lv_pmos w=150u l=1u ng=10  ; low V_SG for the input pair's drain room at full scale
+XMra rail_a ga vdd vdd sg13_lv_pmos w=300u l=1u ng=20  ; 1:2, long channel for R_thev
 
 * tune mirror B
-XMdb db db vdd vdd sg13_lv_pmos w=150u l=1u ng=10
-XMrb rail_b db vdd vdd sg13_lv_pmos w=300u l=1u ng=20
+XMdb db gb vdd vdd sg13_lv_pmos w=150u l=1u ng=10
+XMrb rail_b gb vdd vdd sg13_lv_pmos w=300u l=1u ng=20
+
+* mirror gate drop
+* In the fast range 7.5 uA through a triode pmos holds each mirror gate below its
+* diode's drain, so the pairs stay saturated at full scale on a low supply. The
+* drop grows when the supply is low, the devices slow and the current high, and
+* shrinks at fast_hot, where the diodes' own drain room is smallest. The drop's
+* resistance and the mirror gates set a pole in the diode loop, so a smaller
+* resistance with more current is needed for a full-scale step to settle at slow_cold.
+XMga ga vss da vdd sg13_lv_pmos w=4u l=1u  ; 115 mV to 205 mV at slow_cold, 45 mV to 60 mV at fast_hot
+XMgb gb vss db vdd sg13_lv_pmos w=4u l=1u
+XMka ja vtail_fast vss vss sg13_lv_nmos w=10.5u l=4u  ; 7.5 uA from the 10 uA diode
+XMkb jb vtail_fast vss vss sg13_lv_nmos w=10.5u l=4u
+XMwa ga sel_fast ja vss sg13_lv_nmos w=1u l=0.13u  ; off in low power, where 7.5 uA would be a fifth of the ring current
+XMwb gb sel_fast jb vss sg13_lv_nmos w=1u l=0.13u
+XMya ga sel_fast da vdd sg13_lv_pmos w=4u l=0.13u  ; shorts the drop in low power, for the gate's speed at slow_cold
+XMyb gb sel_fast db vdd sg13_lv_pmos w=4u l=0.13u
 
 .ends

@@ -59,9 +59,9 @@ LOAD_HOLD = Device("stage load hold, fast range", "nmos", 0.3e-6, 0.13e-6)
 
 # fast slice
 FAST_PAIR = Device("fast pair", "nmos", 96e-6, 1e-6, 8)
-FAST_DEGENERATION = Passive("fast R_D", "rppd", 2e-6, 12e-6)
+FAST_DEGENERATION = Passive("fast R_D", "rppd", 2e-6, 8e-6)
 FAST_SWITCH = Device("fast tail switch", "nmos", 20e-6, 0.13e-6, 2)
-FAST_TAIL = Device("fast tail", "nmos", 72e-6, 4e-6, 8)
+FAST_TAIL = Device("fast tail", "nmos", 63e-6, 4e-6, 8)
 
 # low-power slice
 LOW_PAIR = Device("low-power pair", "nmos", 32e-6, 1e-6, 4)
@@ -71,6 +71,10 @@ LOW_TAIL = Device("low-power tail", "nmos", 24e-6, 4e-6, 4)
 # tune mirror, 1:2
 MIRROR_DIODE = Device("tune mirror diode", "pmos", 150e-6, 1e-6, 10)
 MIRROR_OUTPUT = Device("tune mirror output", "pmos", 300e-6, 1e-6, 20)
+GATE_DROP = Device("mirror gate drop, triode", "pmos", 4e-6, 1e-6)
+DROP_SINK = Device("gate drop current sink", "nmos", 10.5e-6, 4e-6)
+DROP_SWITCH = Device("gate drop switch", "nmos", 1e-6, 0.13e-6)
+DROP_BYPASS = Device("gate drop bypass, low power", "pmos", 4e-6, 0.13e-6)
 
 # bias
 REFERENCE_CURRENT = 10e-6
@@ -80,7 +84,8 @@ TAIL_LINE_FILTER = Passive("tail line filter, each line", "rppd", 0.5e-6, 19e-6)
 TAIL_LINE_CANCEL = Device("fast tail line charge cancel", "nmos", 48e-6, 4e-6, 4)
 
 SIZES = [RING_NMOS, RING_PMOS, LOAD_CAPACITOR, LOAD_SWITCH, LOAD_HOLD, FAST_PAIR, FAST_DEGENERATION, FAST_SWITCH, FAST_TAIL,
-         LOW_PAIR, LOW_DEGENERATION, LOW_TAIL, MIRROR_DIODE, MIRROR_OUTPUT, REFERENCE_DIODE,
+         LOW_PAIR, LOW_DEGENERATION, LOW_TAIL, MIRROR_DIODE, MIRROR_OUTPUT, GATE_DROP, DROP_SINK, DROP_SWITCH,
+         DROP_BYPASS, REFERENCE_DIODE,
          TAIL_LINE_FILTER, TAIL_LINE_CANCEL]
 
 # instances that carry each size
@@ -91,6 +96,7 @@ INSTANCES = {
         ("XMfp|XMfn", FAST_PAIR), ("XRf", FAST_DEGENERATION), ("XMsfp|XMsfn", FAST_SWITCH), ("XMtfp|XMtfn", FAST_TAIL),
         ("XMlp|XMln", LOW_PAIR), ("XRl", LOW_DEGENERATION), ("XMtlp|XMtln", LOW_TAIL),
         ("XMda|XMdb", MIRROR_DIODE), ("XMra|XMrb", MIRROR_OUTPUT),
+        ("XMga|XMgb", GATE_DROP), ("XMka|XMkb", DROP_SINK), ("XMwa|XMwb", DROP_SWITCH), ("XMya|XMyb", DROP_BYPASS),
     ],
     "bias.sp": [
         ("XMr", REFERENCE_DIODE), ("XRf|XRl", TAIL_LINE_FILTER), ("XMkc", TAIL_LINE_CANCEL),
@@ -134,7 +140,10 @@ ROLES = {
     "low_tail": ("XMtlp", "nmos"),
     "mirror_diode": ("XMda", "pmos"),
     "mirror_output": ("XMra", "pmos"),
+    "gate_drop": ("XMga", "pmos"),
+    "drop_sink": ("XMka", "nmos"),
 }
+TRIODE_ROLES = ("fast_switch", "gate_drop")
 PARAMETERS = ("ids", "gm", "gmb", "gds", "vth", "vds", "vdss", "cgg", "cgd", "cgsol", "cgdol", "cjd")
 READ_AT_ZERO = {
     "fast_pair": ("gmb", "cgdol", "cjd"),
@@ -396,14 +405,15 @@ def matching_figures(data, curve, tuning):
     r_thev = 1 / zero["mirror_output"]["gds"]
     r_ring = equivalent_ring_resistance(slope, current, rail)
     norton = current + rail / r_thev
-    drain = zero["fast_pair"]["ids"] + zero["low_pair"]["ids"]
+    drain = zero["fast_pair"]["ids"] + zero["low_pair"]["ids"] + zero["drop_sink"]["ids"]
     gm_over_id = {role: zero[role]["gm"] / zero[role]["ids"] for role in ROLES}
     stage_gm_over_id = {kind: data["stage"][kind]["gm"] / data["stage"][kind]["ids"] for kind in ("nmos", "pmos")}
     degeneration = data["degeneration"]
 
     # relative current errors, per ring except the pair's, which is already a difference
     tail = math.hypot(zero["fast_tail"]["ids"] * current_mismatch(FAST_TAIL, gm_over_id["fast_tail"]),
-                      zero["low_tail"]["ids"] * current_mismatch(LOW_TAIL, gm_over_id["low_tail"])) / drain
+                      zero["low_tail"]["ids"] * current_mismatch(LOW_TAIL, gm_over_id["low_tail"]),
+                      zero["drop_sink"]["ids"] * current_mismatch(DROP_SINK, gm_over_id["drop_sink"])) / drain
     fast_slice = degenerated_transconductance(zero["fast_pair"]["gm"], zero["fast_pair"]["gmb"], degeneration["fast"])
     low_slice = degenerated_transconductance(zero["low_pair"]["gm"], zero["low_pair"]["gmb"], degeneration["low_power"])
     pair = math.hypot(fast_slice * math.sqrt(2) * offset_voltage(FAST_PAIR, gm_over_id["fast_pair"]),
@@ -483,7 +493,7 @@ def headroom_figures(op):
         devices = op[f"fast_{end}_low_supply"]
         for role in ROLES:
             values = devices[role]
-            margin = abs(values["vds"]) - (0.0 if role == "fast_switch" else abs(values["vdss"]))
+            margin = abs(values["vds"]) - (0.0 if role in TRIODE_ROLES else abs(values["vdss"]))
             figures[f"headroom.{end}.{role}"] = margin
     return figures
 
@@ -590,7 +600,7 @@ SECTIONS = [
     ("fast range", tuning_rows("fast")),
     ("low-power range", tuning_rows("low_power")),
     ("sigma(df/f) between the rings, fast range, zero input", [
-        ("mismatch.tails", "tails", "%", 1e-2, ".3f"),
+        ("mismatch.tails", "tails and gate drop sinks", "%", 1e-2, ".3f"),
         ("mismatch.pair", "input pairs", "%", 1e-2, ".3f"),
         ("mismatch.mirrors", "tune mirrors", "%", 1e-2, ".3f"),
         ("mismatch.stages", "ring stages (eq. 18, 33)", "%", 1e-2, ".3f"),
@@ -616,7 +626,8 @@ SECTIONS = [
         (f"headroom.{end}.{role}", f"{label} at {sign}200 mV", "mV", MILLI, ".0f")
         for role, label in [("fast_pair", "fast pair"), ("fast_tail", "fast tail"), ("low_pair", "low-power pair"),
                             ("low_tail", "low-power tail"), ("mirror_diode", "mirror diode"),
-                            ("mirror_output", "mirror output"), ("fast_switch", "fast switch V_DS")]
+                            ("mirror_output", "mirror output"), ("drop_sink", "gate drop sink"),
+                            ("fast_switch", "fast switch V_DS"), ("gate_drop", "gate drop V_DS")]
         for end, sign in [("minus", "-"), ("plus", "+")]
     ]),
     ("range settling", [
@@ -635,7 +646,8 @@ SECTIONS = [
         (f"device.{role}.{name}", f"{label} {quantity}", unit, scale, form)
         for role, label in [("fast_pair", "fast pair"), ("fast_tail", "fast tail"), ("fast_switch", "fast switch"),
                             ("low_pair", "low-power pair"), ("low_tail", "low-power tail"),
-                            ("mirror_diode", "mirror diode"), ("mirror_output", "mirror output")]
+                            ("mirror_diode", "mirror diode"), ("mirror_output", "mirror output"),
+                            ("gate_drop", "gate drop"), ("drop_sink", "gate drop sink")]
         for name, quantity, unit, scale, form in [("ids", "I_D", "uA", MICRO, ".1f"),
                                                   ("gm_over_id", "gm/I_D", "1/V", 1, ".1f"),
                                                   ("vth", "V_T", "mV", MILLI, ".0f"),
@@ -738,7 +750,8 @@ notes
   tails' output conductance) differ between the rings only by the tails', pairs' and mirrors' own mismatch,
   with conductance and transconductance taken to follow current.
   Estimated, not simulated: the rail tau (r_ring times half the stages' C_L), the mirror gate tau (the gate
-  node's device capacitances with the output's Miller term, over the diode's gm), and the settling chain,
+  node's device capacitances with the output's Miller term, over the diode's gm, without the gate drop's
+  triode resistance), and the settling chain,
   which leaves out the estimator's latency. Sampler and clock power is not predicted, and the power bench
   measures it. The crossings use cap_typ."""
 
@@ -1121,88 +1134,102 @@ def measure(simulator, condition):
 # stored typical
 
 # Written by --dump-typical from a full run at typical (schematic, ngspice 45), for --quick.
-TYPICAL = {"ring": {"fast": {"current": [0.00015592, 0.00028034, 3.154e-05],
-                             "frequency": [54505000.0, 79037000.0, 18226000.0],
-                             "rail": [0.59271, 0.68171, 0.44073]},
-                    "low_power": {"current": [3.6054e-05, 6.0701e-05, 1.1531e-05],
-                                  "frequency": [6355300.0, 9303600.0, 2672100.0],
-                                  "rail": [0.44666, 0.48623, 0.37989]}},
-           "op": {"fast_minus": {"ring_a": 3.178e-05, "ring_b": 0.00027806},
-                  "fast_zero": {"ring_a": 0.00015577,
-                                "ring_b": 0.00015577,
+TYPICAL = {"ring": {"fast": {"current": [0.00015705, 0.00027824, 3.6576e-05],
+                             "frequency": [54760000.0, 78669000.0, 20285000.0],
+                             "rail": [0.59364, 0.68013, 0.45145]},
+                    "low_power": {"current": [3.6055e-05, 6.0701e-05, 1.1531e-05],
+                                  "frequency": [6355300.0, 9303600.0, 2672200.0],
+                                  "rail": [0.44647, 0.48629, 0.37966]}},
+           "op": {"fast_minus": {"ring_a": 3.6845e-05, "ring_b": 0.00027602},
+                  "fast_zero": {"ring_a": 0.00015689,
+                                "ring_b": 0.00015689,
                                 "supply_bias": 1.0089e-05,
-                                "supply_transconductor": 0.00046511,
-                                "fast_pair": {"ids": 5.9266e-05,
-                                              "gm": 0.0012396,
-                                              "gds": 5.9479e-05,
-                                              "vth": 0.26462,
-                                              "vdss": 0.12329,
-                                              "gmb": 0.00012077,
-                                              "cgdol": 4.1532e-14,
-                                              "cjd": 1.6808e-14},
-                                "fast_switch": {"ids": 5.9266e-05,
-                                                "gm": 0.0003339,
-                                                "gds": 0.0077853,
-                                                "vth": 0.46355,
-                                                "vdss": 0.23568},
-                                "fast_tail": {"ids": 5.9266e-05,
-                                              "gm": 0.00073464,
-                                              "gds": 1.6371e-05,
-                                              "vth": 0.18428,
-                                              "vdss": 0.16213},
-                                "low_pair": {"ids": 1.7519e-05,
-                                             "gm": 0.00037624,
-                                             "gds": 1.8368e-05,
-                                             "vth": 0.27655,
-                                             "vdss": 0.12165,
-                                             "gmb": 3.7758e-05,
-                                             "cgdol": 1.4648e-14,
-                                             "cjd": 5.6136e-15},
-                                "low_tail": {"ids": 1.7519e-05,
-                                             "gm": 0.00022612,
-                                             "gds": 5.0544e-06,
+                                "supply_transconductor": 0.00046718,
+                                "fast_pair": {"ids": 4.9924e-05,
+                                              "gm": 0.0010914,
+                                              "gds": 4.9207e-05,
+                                              "vth": 0.2655,
+                                              "vdss": 0.12043,
+                                              "gmb": 0.00010515,
+                                              "cgdol": 4.1138e-14,
+                                              "cjd": 1.6555e-14},
+                                "fast_switch": {"ids": 4.9924e-05,
+                                                "gm": 0.00029482,
+                                                "gds": 0.0073032,
+                                                "vth": 0.46442,
+                                                "vdss": 0.22906},
+                                "fast_tail": {"ids": 4.9924e-05,
+                                              "gm": 0.00062685,
+                                              "gds": 1.3835e-05,
+                                              "vth": 0.18774,
+                                              "vdss": 0.16045},
+                                "low_pair": {"ids": 1.7533e-05,
+                                             "gm": 0.00037653,
+                                             "gds": 1.7124e-05,
+                                             "vth": 0.27682,
+                                             "vdss": 0.12084,
+                                             "gmb": 3.7411e-05,
+                                             "cgdol": 1.4517e-14,
+                                             "cjd": 5.529e-15},
+                                "low_tail": {"ids": 1.7533e-05,
+                                             "gm": 0.00022624,
+                                             "gds": 5.0413e-06,
                                              "vth": 0.19432,
                                              "vdss": 0.15729},
-                                "mirror_diode": {"ids": 7.6785e-05,
-                                                 "gm": 0.0011092,
-                                                 "gds": 8.137e-06,
-                                                 "vth": 0.35499,
-                                                 "vdss": 0.14463,
-                                                 "cgg": 9.8466e-13,
-                                                 "cgsol": 6.3379e-14,
-                                                 "cjd": 2.4728e-14},
-                                "mirror_output": {"ids": 0.00015577,
-                                                  "gm": 0.0022505,
-                                                  "gds": 1.1825e-05,
-                                                  "vth": 0.35497,
-                                                  "vdss": 0.14463,
-                                                  "cgg": 1.967e-12,
-                                                  "cgd": 8.8287e-16,
+                                "mirror_diode": {"ids": 7.6701e-05,
+                                                 "gm": 0.0011047,
+                                                 "gds": 9.9179e-06,
+                                                 "vth": 0.355,
+                                                 "vdss": 0.14485,
+                                                 "cgg": 9.8658e-13,
+                                                 "cgsol": 6.3383e-14,
+                                                 "cjd": 2.5314e-14},
+                                "mirror_output": {"ids": 0.00015689,
+                                                  "gm": 0.0022606,
+                                                  "gds": 1.1929e-05,
+                                                  "vth": 0.35498,
+                                                  "vdss": 0.14486,
+                                                  "cgg": 1.9693e-12,
+                                                  "cgd": 8.9052e-16,
                                                   "cgsol": 1.2526e-13,
-                                                  "cgdol": 1.1307e-13}},
-                  "fast_plus": {"ring_a": 0.00027806, "ring_b": 3.178e-05},
-                  "fast_minus_low_supply": {"fast_pair": {"vds": 0.33183, "vdss": 0.11092},
-                                            "fast_switch": {"vds": 0.0075954, "vdss": 0.23256},
-                                            "fast_tail": {"vds": 0.46866, "vdss": 0.16212},
-                                            "low_pair": {"vds": 0.36, "vdss": 0.11263},
-                                            "low_tail": {"vds": 0.44808, "vdss": 0.15728},
-                                            "mirror_diode": {"vds": 0.36191, "vdss": 0.11412},
-                                            "mirror_output": {"vds": 0.72877, "vdss": 0.11413}},
-                  "fast_plus_low_supply": {"fast_pair": {"vds": 0.12284, "vdss": 0.13673},
-                                           "fast_switch": {"vds": 0.01376, "vdss": 0.18971},
-                                           "fast_tail": {"vds": 0.5404, "vdss": 0.16212},
-                                           "low_pair": {"vds": 0.12254, "vdss": 0.13205},
-                                           "low_tail": {"vds": 0.55446, "vdss": 0.15728},
-                                           "mirror_diode": {"vds": 0.493, "vdss": 0.16716},
-                                           "mirror_output": {"vds": 0.48906, "vdss": 0.16716}},
+                                                  "cgdol": 1.1311e-13},
+                                "gate_drop": {"ids": 9.2432e-06,
+                                              "gm": 2.4646e-05,
+                                              "gds": 0.00011401,
+                                              "vth": 0.41323,
+                                              "vdss": 0.34459},
+                                "drop_sink": {"ids": 9.2435e-06,
+                                              "gm": 0.00011198,
+                                              "gds": 2.3021e-06,
+                                              "vth": 0.18015,
+                                              "vdss": 0.16417}},
+                  "fast_plus": {"ring_a": 0.00027602, "ring_b": 3.6845e-05},
+                  "fast_minus_low_supply": {"fast_pair": {"vds": 0.34952, "vdss": 0.10925},
+                                            "fast_switch": {"vds": 0.0083514, "vdss": 0.21002},
+                                            "fast_tail": {"vds": 0.50551, "vdss": 0.16044},
+                                            "low_pair": {"vds": 0.41253, "vdss": 0.1123},
+                                            "low_tail": {"vds": 0.45085, "vdss": 0.15728},
+                                            "mirror_diode": {"vds": 0.30662, "vdss": 0.11556},
+                                            "mirror_output": {"vds": 0.71889, "vdss": 0.11557},
+                                            "gate_drop": {"vds": 0.061202, "vdss": 0.37942},
+                                            "drop_sink": {"vds": 0.54463, "vdss": 0.16416}},
+                  "fast_plus_low_supply": {"fast_pair": {"vds": 0.20181, "vdss": 0.13248},
+                                           "fast_switch": {"vds": 0.012808, "vdss": 0.18361},
+                                           "fast_tail": {"vds": 0.55143, "vdss": 0.16044},
+                                           "low_pair": {"vds": 0.20732, "vdss": 0.13037},
+                                           "low_tail": {"vds": 0.55873, "vdss": 0.15728},
+                                           "mirror_diode": {"vds": 0.40396, "vdss": 0.16688},
+                                           "mirror_output": {"vds": 0.49037, "vdss": 0.16688},
+                                           "gate_drop": {"vds": 0.088532, "vdss": 0.30218},
+                                           "drop_sink": {"vds": 0.53194, "vdss": 0.16416}},
                   "low_power_minus": {"ring_a": 1.1558e-05, "ring_b": 6.0571e-05},
                   "low_power_zero": {"ring_a": 3.6061e-05,
                                      "ring_b": 3.6061e-05,
                                      "supply_bias": 1.0089e-05,
-                                     "supply_transconductor": 0.00010719,
-                                     "fast_pair": {"ids": 9.2645e-10,
+                                     "supply_transconductor": 0.0001072,
+                                     "fast_pair": {"ids": 9.2644e-10,
                                                    "gm": 3.0326e-08,
-                                                   "gds": 1.9262e-08,
+                                                   "gds": 1.9263e-08,
                                                    "vth": 0.29066,
                                                    "vdss": 0.10859,
                                                    "gmb": 3.0147e-09,
@@ -1210,14 +1237,14 @@ TYPICAL = {"ring": {"fast": {"current": [0.00015592, 0.00028034, 3.154e-05],
                                                    "cjd": 1.6522e-14},
                                      "fast_switch": {"ids": 9.2172e-10,
                                                      "gm": 2.5506e-08,
-                                                     "gds": 8.3943e-10,
+                                                     "gds": 8.3942e-10,
                                                      "vth": 0.41692,
                                                      "vdss": 0.1245},
-                                     "fast_tail": {"ids": 1.0096e-09,
-                                                   "gm": 7.2646e-09,
-                                                   "gds": 0.00079111,
-                                                   "vth": 0.18428,
-                                                   "vdss": 0.16213},
+                                     "fast_tail": {"ids": 9.9773e-10,
+                                                   "gm": 7.4751e-09,
+                                                   "gds": 0.00067301,
+                                                   "vth": 0.18774,
+                                                   "vdss": 0.16045},
                                      "low_pair": {"ids": 1.7535e-05,
                                                   "gm": 0.00037659,
                                                   "gds": 1.6953e-05,
@@ -1228,7 +1255,7 @@ TYPICAL = {"ring": {"fast": {"current": [0.00015592, 0.00028034, 3.154e-05],
                                                   "cjd": 5.5179e-15},
                                      "low_tail": {"ids": 1.7535e-05,
                                                   "gm": 0.00022626,
-                                                  "gds": 5.0396e-06,
+                                                  "gds": 5.0395e-06,
                                                   "vth": 0.19432,
                                                   "vdss": 0.15729},
                                      "mirror_diode": {"ids": 1.7536e-05,
@@ -1240,23 +1267,33 @@ TYPICAL = {"ring": {"fast": {"current": [0.00015592, 0.00028034, 3.154e-05],
                                                       "cgsol": 6.2789e-14,
                                                       "cjd": 2.5398e-14},
                                      "mirror_output": {"ids": 3.6061e-05,
-                                                       "gm": 0.0008191,
-                                                       "gds": 1.859e-06,
+                                                       "gm": 0.00081912,
+                                                       "gds": 1.8586e-06,
                                                        "vth": 0.35452,
                                                        "vdss": 0.11537,
                                                        "cgg": 1.4275e-12,
-                                                       "cgd": 1.2878e-16,
+                                                       "cgd": 1.2871e-16,
                                                        "cgsol": 1.2408e-13,
-                                                       "cgdol": 1.0714e-13}},
+                                                       "cgdol": 1.0713e-13},
+                                     "gate_drop": {"ids": 5.5517e-12,
+                                                   "gm": -1.7156e-10,
+                                                   "gds": 0.00014808,
+                                                   "vth": 0.4119,
+                                                   "vdss": 0.35226},
+                                     "drop_sink": {"ids": 3.2368e-11,
+                                                   "gm": 9.0859e-11,
+                                                   "gds": 0.00011924,
+                                                   "vth": 0.18015,
+                                                   "vdss": 0.16417}},
                   "low_power_plus": {"ring_a": 6.0571e-05, "ring_b": 1.1558e-05}},
-           "ac": {"fast": {"differential": 0.00069731,
-                           "supply": 1.6304e-05,
-                           "bias_supply": 2.7512e-06,
-                           "common_mode": 3.5861e-05},
-                  "low_power": {"differential": 0.00012925}},
-           "degeneration": {"fast": 1585.7, "low_power": 9319.0},
-           "stage": {"nmos": {"ids": 0.00060699, "gm": 0.0035752, "vth": 0.27164},
-                     "pmos": {"ids": 0.00016716, "gm": 0.0013171, "vth": 0.36481}}}
+           "ac": {"fast": {"differential": 0.00077685,
+                           "supply": 1.6743e-05,
+                           "bias_supply": 6.5363e-06,
+                           "common_mode": 3.2107e-05},
+                  "low_power": {"differential": 0.00012926}},
+           "degeneration": {"fast": 1068.8, "low_power": 9319.0},
+           "stage": {"nmos": {"ids": 0.00061047, "gm": 0.0035853, "vth": 0.27164},
+                     "pmos": {"ids": 0.0001684, "gm": 0.0013224, "vth": 0.36482}}}
 
 
 # main
