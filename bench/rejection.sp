@@ -32,8 +32,8 @@ Rrange rangeo range 100
 Vclk clko 0 0
 Rclk clko clk 50
 
-Xbias vdd 0 iref range vtail_fast vtail_low sel_fast sel_low bias
-Xcore vdd 0 vinp vinn vtail_fast vtail_low sel_fast sel_low
+Xbias vdd 0 iref range vtail_fast vtail_low vcascode sel_fast sel_low bias
+Xcore vdd 0 vinp vinn vtail_fast vtail_low vcascode sel_fast sel_low
 + ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 core
 Xload vdd 0 clk

@@ -1,11 +1,11 @@
 * core
 
-.subckt core vdd vss vinp vinn vtail_fast vtail_low sel_fast sel_low
+.subckt core vdd vss vinp vinn vtail_fast vtail_low vcascode sel_fast sel_low
 + ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
 
 * ring currents
-Xgm vdd vss vinp vinn vtail_fast vtail_low sel_fast rail_a rail_b transconductor
+Xgm vdd vss vinp vinn vtail_fast vtail_low vcascode sel_fast rail_a rail_b transconductor
 
 * ring A
 Xa rail_a vss sel_low sel_fast ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ring

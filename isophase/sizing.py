@@ -59,14 +59,17 @@ LOAD_HOLD = Device("stage load hold, fast range", "nmos", 0.3e-6, 0.13e-6)
 
 # fast slice
 FAST_PAIR = Device("fast pair", "nmos", 96e-6, 1e-6, 8)
-FAST_DEGENERATION = Passive("fast R_D", "rppd", 2e-6, 8e-6)
+FAST_DEGENERATION = Passive("fast R_D", "rppd", 2e-6, 7e-6)
+FAST_CASCODE = Device("fast tail cascode", "nmos", 80e-6, 1e-6, 8)
 FAST_SWITCH = Device("fast tail switch", "nmos", 20e-6, 0.13e-6, 2)
-FAST_TAIL = Device("fast tail", "nmos", 63e-6, 4e-6, 8)
+FAST_TAIL = Device("fast tail", "nmos", 67e-6, 4e-6, 8)
 
 # low-power slice
 LOW_PAIR = Device("low-power pair", "nmos", 32e-6, 1e-6, 4)
 LOW_DEGENERATION = Passive("low-power R_D", "rppd", 1e-6, 36e-6)
-LOW_TAIL = Device("low-power tail", "nmos", 24e-6, 4e-6, 4)
+LOW_CASCODE = Device("low-power tail cascode", "nmos", 32e-6, 1e-6, 4)
+LOW_TAIL = Device("low-power tail", "nmos", 25e-6, 4e-6, 4)
+CASCODE_LINE_DECOUPLING = Device("fast cascode line decoupling", "nmos", 20e-6, 10e-6)
 
 # tune mirror, 1:2
 MIRROR_DIODE = Device("tune mirror diode", "pmos", 150e-6, 1e-6, 10)
@@ -79,13 +82,21 @@ DROP_BYPASS = Device("gate drop bypass, low power", "pmos", 4e-6, 0.13e-6)
 # bias
 REFERENCE_CURRENT = 10e-6
 REFERENCE_RESISTANCE = 10e6  # beside the testbench's reference source
-REFERENCE_DIODE = Device("reference diode", "nmos", 14e-6, 4e-6, 2)
-TAIL_LINE_FILTER = Passive("tail line filter, each line", "rppd", 0.5e-6, 19e-6)
+REFERENCE_DIODE = Device("reference mirror device", "nmos", 14e-6, 4e-6, 2)
+REFERENCE_CASCODE = Device("reference cascode", "nmos", 16e-6, 1e-6, 2)
+GATE_FOLLOWER = Device("mirror gate follower", "nmos", 1e-6, 1e-6)
+FOLLOWER_LOAD = Device("mirror gate follower load", "nmos", 7e-6, 4e-6)
+REFERENCE_CAPACITOR = Passive("reference loop capacitor", "cap_cmim", 30e-6, 30e-6)
+CASCODE_COPY = Device("cascode line reference copy", "nmos", 14e-6, 4e-6, 2)
+CASCODE_MIRROR = Device("cascode line pmos mirror", "pmos", 4e-6, 2e-6)
+CASCODE_DIODE = Device("cascode line diode", "nmos", 2.3e-6, 4e-6)
+TAIL_LINE_FILTER = Passive("gate line filter, each line", "rppd", 0.5e-6, 19e-6)
 TAIL_LINE_CANCEL = Device("fast tail line charge cancel", "nmos", 48e-6, 4e-6, 4)
 
-SIZES = [RING_NMOS, RING_PMOS, LOAD_CAPACITOR, LOAD_SWITCH, LOAD_HOLD, FAST_PAIR, FAST_DEGENERATION, FAST_SWITCH, FAST_TAIL,
-         LOW_PAIR, LOW_DEGENERATION, LOW_TAIL, MIRROR_DIODE, MIRROR_OUTPUT, GATE_DROP, DROP_SINK, DROP_SWITCH,
-         DROP_BYPASS, REFERENCE_DIODE,
+SIZES = [RING_NMOS, RING_PMOS, LOAD_CAPACITOR, LOAD_SWITCH, LOAD_HOLD, FAST_PAIR, FAST_DEGENERATION, FAST_CASCODE,
+         FAST_SWITCH, FAST_TAIL, LOW_PAIR, LOW_DEGENERATION, LOW_CASCODE, LOW_TAIL, CASCODE_LINE_DECOUPLING, MIRROR_DIODE,
+         MIRROR_OUTPUT, GATE_DROP, DROP_SINK, DROP_SWITCH, DROP_BYPASS, REFERENCE_DIODE, REFERENCE_CASCODE,
+         GATE_FOLLOWER, FOLLOWER_LOAD, REFERENCE_CAPACITOR, CASCODE_COPY, CASCODE_MIRROR, CASCODE_DIODE,
          TAIL_LINE_FILTER, TAIL_LINE_CANCEL]
 
 # instances that carry each size
@@ -93,13 +104,17 @@ INSTANCES = {
     "ring.sp": [(r"XMn\d+", RING_NMOS), (r"XMp\d+", RING_PMOS), (r"XMc\d+", LOAD_CAPACITOR), (r"XMs\d+", LOAD_SWITCH),
                 (r"XMh\d+", LOAD_HOLD)],
     "transconductor.sp": [
-        ("XMfp|XMfn", FAST_PAIR), ("XRf", FAST_DEGENERATION), ("XMsfp|XMsfn", FAST_SWITCH), ("XMtfp|XMtfn", FAST_TAIL),
-        ("XMlp|XMln", LOW_PAIR), ("XRl", LOW_DEGENERATION), ("XMtlp|XMtln", LOW_TAIL),
+        ("XMfp|XMfn", FAST_PAIR), ("XRf", FAST_DEGENERATION), ("XMcfp|XMcfn", FAST_CASCODE),
+        ("XMsfp|XMsfn", FAST_SWITCH), ("XMtfp|XMtfn", FAST_TAIL),
+        ("XMlp|XMln", LOW_PAIR), ("XRl", LOW_DEGENERATION), ("XMclp|XMcln", LOW_CASCODE), ("XMtlp|XMtln", LOW_TAIL),
+        ("XRcf|XRcl", TAIL_LINE_FILTER), ("XMdcf", CASCODE_LINE_DECOUPLING),
         ("XMda|XMdb", MIRROR_DIODE), ("XMra|XMrb", MIRROR_OUTPUT),
         ("XMga|XMgb", GATE_DROP), ("XMka|XMkb", DROP_SINK), ("XMwa|XMwb", DROP_SWITCH), ("XMya|XMyb", DROP_BYPASS),
     ],
     "bias.sp": [
-        ("XMr", REFERENCE_DIODE), ("XRf|XRl", TAIL_LINE_FILTER), ("XMkc", TAIL_LINE_CANCEL),
+        ("XMr", REFERENCE_DIODE), ("XMrc", REFERENCE_CASCODE), ("XMfg", GATE_FOLLOWER), ("XMsg", FOLLOWER_LOAD),
+        ("XCi", REFERENCE_CAPACITOR), ("XMcc", CASCODE_COPY), ("XMcp|XMco", CASCODE_MIRROR), ("XMcd", CASCODE_DIODE),
+        ("XRf|XRl", TAIL_LINE_FILTER), ("XMkc", TAIL_LINE_CANCEL),
     ],
 }
 
@@ -133,15 +148,19 @@ CONDITIONS = [
 
 # simulation plan
 ROLES = {
-    "fast_pair": ("XMfp", "nmos"),
-    "fast_switch": ("XMsfp", "nmos"),
-    "fast_tail": ("XMtfp", "nmos"),
-    "low_pair": ("XMlp", "nmos"),
-    "low_tail": ("XMtlp", "nmos"),
-    "mirror_diode": ("XMda", "pmos"),
-    "mirror_output": ("XMra", "pmos"),
-    "gate_drop": ("XMga", "pmos"),
-    "drop_sink": ("XMka", "nmos"),
+    "fast_pair": ("gm", "XMfp", "nmos"),
+    "fast_cascode": ("gm", "XMcfp", "nmos"),
+    "fast_switch": ("gm", "XMsfp", "nmos"),
+    "fast_tail": ("gm", "XMtfp", "nmos"),
+    "low_pair": ("gm", "XMlp", "nmos"),
+    "low_cascode": ("gm", "XMclp", "nmos"),
+    "low_tail": ("gm", "XMtlp", "nmos"),
+    "mirror_diode": ("gm", "XMda", "pmos"),
+    "mirror_output": ("gm", "XMra", "pmos"),
+    "gate_drop": ("gm", "XMga", "pmos"),
+    "drop_sink": ("gm", "XMka", "nmos"),
+    "reference_cascode": ("bias", "XMrc", "nmos"),
+    "reference_diode": ("bias", "XMr", "nmos"),
 }
 TRIODE_ROLES = ("fast_switch", "gate_drop")
 PARAMETERS = ("ids", "gm", "gmb", "gds", "vth", "vds", "vdss", "cgg", "cgd", "cgsol", "cgdol", "cjd")
@@ -624,9 +643,11 @@ SECTIONS = [
     ]),
     ("V_DS - V_DSAT, side A, fast range, supply 30 mV low", [
         (f"headroom.{end}.{role}", f"{label} at {sign}200 mV", "mV", MILLI, ".0f")
-        for role, label in [("fast_pair", "fast pair"), ("fast_tail", "fast tail"), ("low_pair", "low-power pair"),
+        for role, label in [("fast_pair", "fast pair"), ("fast_cascode", "fast cascode"), ("fast_tail", "fast tail"),
+                            ("low_pair", "low-power pair"), ("low_cascode", "low-power cascode"),
                             ("low_tail", "low-power tail"), ("mirror_diode", "mirror diode"),
                             ("mirror_output", "mirror output"), ("drop_sink", "gate drop sink"),
+                            ("reference_cascode", "reference cascode"), ("reference_diode", "reference mirror device"),
                             ("fast_switch", "fast switch V_DS"), ("gate_drop", "gate drop V_DS")]
         for end, sign in [("minus", "-"), ("plus", "+")]
     ]),
@@ -644,8 +665,10 @@ SECTIONS = [
     ]),
     ("devices, fast range, zero input", [
         (f"device.{role}.{name}", f"{label} {quantity}", unit, scale, form)
-        for role, label in [("fast_pair", "fast pair"), ("fast_tail", "fast tail"), ("fast_switch", "fast switch"),
-                            ("low_pair", "low-power pair"), ("low_tail", "low-power tail"),
+        for role, label in [("fast_pair", "fast pair"), ("fast_cascode", "fast cascode"), ("fast_tail", "fast tail"),
+                            ("fast_switch", "fast switch"), ("low_pair", "low-power pair"),
+                            ("low_cascode", "low-power cascode"), ("low_tail", "low-power tail"),
+                            ("reference_cascode", "reference cascode"), ("reference_diode", "reference mirror device"),
                             ("mirror_diode", "mirror diode"), ("mirror_output", "mirror output"),
                             ("gate_drop", "gate drop"), ("drop_sink", "gate drop sink")]
         for name, quantity, unit, scale, form in [("ids", "I_D", "uA", MICRO, ".1f"),
@@ -744,11 +767,11 @@ notes
   mismatch of output conductance apart from that of current, so eps_Z follows the mirror's current in eq. 58,
   and the PSRR here is what the rejection bench can show, not what silicon will show.
   The part of K_VP that does not pass R_thev comes through the bias and through the pairs' drains onto the
-  tails, which both rings share. The bias row is taken with the transconductor's supply held. At typical,
-  half of it is the 10 MOhm beside the reference source, and the rest is the range buffer moving the gates
-  of the fast tail switches, which moves the tails' drains. That part and the common mode (through the
-  tails' output conductance) differ between the rings only by the tails', pairs' and mirrors' own mismatch,
-  with conductance and transconductance taken to follow current.
+  tails, which both rings share. The bias row is taken with the transconductor's supply held, and part of
+  it is the 10 MOhm beside the reference source. The tails sit behind cascodes, so a step on the pairs'
+  sources reaches the tails' drains only through the cascodes' output conductance. That part and the common
+  mode differ between the rings only by the tails', pairs' and mirrors' own mismatch, with conductance and
+  transconductance taken to follow current.
   Estimated, not simulated: the rail tau (r_ring times half the stages' C_L), the mirror gate tau (the gate
   node's device capacitances with the output's Miller term, over the diode's gm, without the gate drop's
   triode resistance), and the settling chain,
@@ -857,7 +880,13 @@ class Simulator:
             raise SimulationError(f"{folder / name}.sp ran longer than {RUN_TIMEOUT} s") from None
         log = result.stdout + result.stderr
         (folder / f"{name}.log").write_text(log)
-        failed = re.search(r"no convergence|timestep too small|stepping failed|transient op|error", log, re.IGNORECASE)
+        failed = re.search(r"no convergence|timestep too small|transient op|error", log, re.IGNORECASE)
+
+        # The cascoded reference can make gmin stepping fail before source stepping solves the operating
+        # point, so a failed stepping fails the run only when no stepping completed after it.
+        stepping = re.findall(r"stepping (failed|completed)", log, re.IGNORECASE)
+        if stepping and stepping[-1].lower() == "failed":
+            failed = True
 
         # The operating point can start from a singular matrix that gmin stepping then solves, so a singular
         # matrix fails the run only when more of them were reported than stepping runs completed.
@@ -878,8 +907,8 @@ class Simulator:
 
 
 def device_path(copy, role):
-    instance, kind = ROLES[role]
-    return f"@n.xgm_{copy}.{instance.lower()}.nsg13_lv_{kind}"
+    block, instance, kind = ROLES[role]
+    return f"@n.x{block}_{copy}.{instance.lower()}.nsg13_lv_{kind}"
 
 
 def operating_point_deck(simulator, condition, rails):
@@ -906,9 +935,10 @@ def operating_point_deck(simulator, condition, rails):
             f"Vn_{copy} inn_{copy} 0 {INPUT_COMMON_MODE - differential / 2}{negative_ac}",
             f"Va_{copy} ra_{copy} 0 {rail_a:.6f}",
             f"Vb_{copy} rb_{copy} 0 {rail_b:.6f}",
-            f"Xbias_{copy} vddb_{copy} 0 iref_{copy} range_{copy} vtf_{copy} vtl_{copy} sf_{copy} sl_{copy} bias",
-            f"Xgm_{copy} vddg_{copy} 0 inp_{copy} inn_{copy} vtf_{copy} vtl_{copy} sf_{copy} ra_{copy} rb_{copy} "
-            "transconductor",
+            f"Xbias_{copy} vddb_{copy} 0 iref_{copy} range_{copy} vtf_{copy} vtl_{copy} vc_{copy} sf_{copy} sl_{copy} "
+            "bias",
+            f"Xgm_{copy} vddg_{copy} 0 inp_{copy} inn_{copy} vtf_{copy} vtl_{copy} vc_{copy} sf_{copy} ra_{copy} "
+            f"rb_{copy} transconductor",
             "",
         ]
     control = [".control", "set num_threads=1", "op"]
@@ -1134,166 +1164,214 @@ def measure(simulator, condition):
 # stored typical
 
 # Written by --dump-typical from a full run at typical (schematic, ngspice 45), for --quick.
-TYPICAL = {"ring": {"fast": {"current": [0.00015705, 0.00027824, 3.6576e-05],
-                             "frequency": [54760000.0, 78669000.0, 20285000.0],
-                             "rail": [0.59364, 0.68013, 0.45145]},
-                    "low_power": {"current": [3.6055e-05, 6.0701e-05, 1.1531e-05],
-                                  "frequency": [6355300.0, 9303600.0, 2672200.0],
-                                  "rail": [0.44647, 0.48629, 0.37966]}},
-           "op": {"fast_minus": {"ring_a": 3.6845e-05, "ring_b": 0.00027602},
-                  "fast_zero": {"ring_a": 0.00015689,
-                                "ring_b": 0.00015689,
-                                "supply_bias": 1.0089e-05,
-                                "supply_transconductor": 0.00046718,
-                                "fast_pair": {"ids": 4.9924e-05,
-                                              "gm": 0.0010914,
-                                              "gds": 4.9207e-05,
-                                              "vth": 0.2655,
-                                              "vdss": 0.12043,
-                                              "gmb": 0.00010515,
-                                              "cgdol": 4.1138e-14,
-                                              "cjd": 1.6555e-14},
-                                "fast_switch": {"ids": 4.9924e-05,
-                                                "gm": 0.00029482,
-                                                "gds": 0.0073032,
-                                                "vth": 0.46442,
-                                                "vdss": 0.22906},
-                                "fast_tail": {"ids": 4.9924e-05,
-                                              "gm": 0.00062685,
-                                              "gds": 1.3835e-05,
-                                              "vth": 0.18774,
-                                              "vdss": 0.16045},
-                                "low_pair": {"ids": 1.7533e-05,
-                                             "gm": 0.00037653,
-                                             "gds": 1.7124e-05,
-                                             "vth": 0.27682,
-                                             "vdss": 0.12084,
-                                             "gmb": 3.7411e-05,
-                                             "cgdol": 1.4517e-14,
-                                             "cjd": 5.529e-15},
-                                "low_tail": {"ids": 1.7533e-05,
-                                             "gm": 0.00022624,
-                                             "gds": 5.0413e-06,
-                                             "vth": 0.19432,
-                                             "vdss": 0.15729},
-                                "mirror_diode": {"ids": 7.6701e-05,
-                                                 "gm": 0.0011047,
-                                                 "gds": 9.9179e-06,
+TYPICAL = {"ring": {"fast": {"current": [0.00015836, 0.0002799, 3.5851e-05],
+                             "frequency": [55055000.0, 78960000.0, 19996000.0],
+                             "rail": [0.5951, 0.68147, 0.44975]},
+                    "low_power": {"current": [3.5604e-05, 5.975e-05, 1.1429e-05],
+                                  "frequency": [6296400.0, 9198000.0, 2653800.0],
+                                  "rail": [0.44536, 0.48511, 0.37922]}},
+           "op": {"fast_minus": {"ring_a": 3.6117e-05, "ring_b": 0.00027763},
+                  "fast_zero": {"ring_a": 0.00015818,
+                                "ring_b": 0.00015818,
+                                "supply_bias": 3.6793e-05,
+                                "supply_transconductor": 0.00047104,
+                                "fast_pair": {"ids": 5.0665e-05,
+                                              "gm": 0.0011036,
+                                              "gds": 4.9704e-05,
+                                              "vth": 0.26545,
+                                              "vdss": 0.12058,
+                                              "gmb": 0.00010633,
+                                              "cgdol": 4.1136e-14,
+                                              "cjd": 1.6554e-14},
+                                "fast_cascode": {"ids": 5.0665e-05,
+                                                 "gm": 0.0010474,
+                                                 "gds": 4.7913e-05,
+                                                 "vth": 0.24779,
+                                                 "vdss": 0.12375},
+                                "fast_switch": {"ids": 5.0665e-05,
+                                                "gm": 0.00011673,
+                                                "gds": 0.02073,
+                                                "vth": 0.44368,
+                                                "vdss": 0.37915},
+                                "fast_tail": {"ids": 5.0665e-05,
+                                              "gm": 0.00064521,
+                                              "gds": 1.9369e-05,
+                                              "vth": 0.18616,
+                                              "vdss": 0.16174},
+                                "low_pair": {"ids": 1.7316e-05,
+                                             "gm": 0.00037306,
+                                             "gds": 1.6971e-05,
+                                             "vth": 0.27687,
+                                             "vdss": 0.12069,
+                                             "gmb": 3.706e-05,
+                                             "cgdol": 1.4516e-14,
+                                             "cjd": 5.5286e-15},
+                                "low_cascode": {"ids": 1.7316e-05,
+                                                "gm": 0.00037174,
+                                                "gds": 1.7383e-05,
+                                                "vth": 0.25426,
+                                                "vdss": 0.12185},
+                                "low_tail": {"ids": 1.7316e-05,
+                                             "gm": 0.00022718,
+                                             "gds": 6.7797e-06,
+                                             "vth": 0.19337,
+                                             "vdss": 0.15825},
+                                "mirror_diode": {"ids": 7.7339e-05,
+                                                 "gm": 0.0011105,
+                                                 "gds": 1.0015e-05,
                                                  "vth": 0.355,
-                                                 "vdss": 0.14485,
-                                                 "cgg": 9.8658e-13,
-                                                 "cgsol": 6.3383e-14,
-                                                 "cjd": 2.5314e-14},
-                                "mirror_output": {"ids": 0.00015689,
-                                                  "gm": 0.0022606,
-                                                  "gds": 1.1929e-05,
+                                                 "vdss": 0.14512,
+                                                 "cgg": 9.8788e-13,
+                                                 "cgsol": 6.3387e-14,
+                                                 "cjd": 2.5317e-14},
+                                "mirror_output": {"ids": 0.00015818,
+                                                  "gm": 0.0022723,
+                                                  "gds": 1.2058e-05,
                                                   "vth": 0.35498,
-                                                  "vdss": 0.14486,
-                                                  "cgg": 1.9693e-12,
-                                                  "cgd": 8.9052e-16,
-                                                  "cgsol": 1.2526e-13,
-                                                  "cgdol": 1.1311e-13},
-                                "gate_drop": {"ids": 9.2432e-06,
-                                              "gm": 2.4646e-05,
-                                              "gds": 0.00011401,
-                                              "vth": 0.41323,
-                                              "vdss": 0.34459},
-                                "drop_sink": {"ids": 9.2435e-06,
-                                              "gm": 0.00011198,
-                                              "gds": 2.3021e-06,
+                                                  "vdss": 0.14513,
+                                                  "cgg": 1.9719e-12,
+                                                  "cgd": 9.0025e-16,
+                                                  "cgsol": 1.2527e-13,
+                                                  "cgdol": 1.1316e-13},
+                                "gate_drop": {"ids": 9.3569e-06,
+                                              "gm": 2.4961e-05,
+                                              "gds": 0.00011376,
+                                              "vth": 0.41318,
+                                              "vdss": 0.34485},
+                                "drop_sink": {"ids": 9.3572e-06,
+                                              "gm": 0.00011284,
+                                              "gds": 2.3227e-06,
                                               "vth": 0.18015,
-                                              "vdss": 0.16417}},
-                  "fast_plus": {"ring_a": 0.00027602, "ring_b": 3.6845e-05},
-                  "fast_minus_low_supply": {"fast_pair": {"vds": 0.34952, "vdss": 0.10925},
-                                            "fast_switch": {"vds": 0.0083514, "vdss": 0.21002},
-                                            "fast_tail": {"vds": 0.50551, "vdss": 0.16044},
-                                            "low_pair": {"vds": 0.41253, "vdss": 0.1123},
-                                            "low_tail": {"vds": 0.45085, "vdss": 0.15728},
-                                            "mirror_diode": {"vds": 0.30662, "vdss": 0.11556},
-                                            "mirror_output": {"vds": 0.71889, "vdss": 0.11557},
-                                            "gate_drop": {"vds": 0.061202, "vdss": 0.37942},
-                                            "drop_sink": {"vds": 0.54463, "vdss": 0.16416}},
-                  "fast_plus_low_supply": {"fast_pair": {"vds": 0.20181, "vdss": 0.13248},
-                                           "fast_switch": {"vds": 0.012808, "vdss": 0.18361},
-                                           "fast_tail": {"vds": 0.55143, "vdss": 0.16044},
-                                           "low_pair": {"vds": 0.20732, "vdss": 0.13037},
-                                           "low_tail": {"vds": 0.55873, "vdss": 0.15728},
-                                           "mirror_diode": {"vds": 0.40396, "vdss": 0.16688},
-                                           "mirror_output": {"vds": 0.49037, "vdss": 0.16688},
-                                           "gate_drop": {"vds": 0.088532, "vdss": 0.30218},
-                                           "drop_sink": {"vds": 0.53194, "vdss": 0.16416}},
-                  "low_power_minus": {"ring_a": 1.1558e-05, "ring_b": 6.0571e-05},
-                  "low_power_zero": {"ring_a": 3.6061e-05,
-                                     "ring_b": 3.6061e-05,
-                                     "supply_bias": 1.0089e-05,
-                                     "supply_transconductor": 0.0001072,
-                                     "fast_pair": {"ids": 9.2644e-10,
-                                                   "gm": 3.0326e-08,
-                                                   "gds": 1.9263e-08,
-                                                   "vth": 0.29066,
+                                              "vdss": 0.16471},
+                                "reference_cascode": {"ids": 1.0043e-05,
+                                                      "gm": 0.00020861,
+                                                      "gds": 7.2847e-06,
+                                                      "vth": 0.2546,
+                                                      "vdss": 0.12089},
+                                "reference_diode": {"ids": 1.0043e-05,
+                                                    "gm": 0.00013022,
+                                                    "gds": 3.8674e-06,
+                                                    "vth": 0.19067,
+                                                    "vdss": 0.15955}},
+                  "fast_plus": {"ring_a": 0.00027763, "ring_b": 3.6117e-05},
+                  "fast_minus_low_supply": {"fast_pair": {"vds": 0.34649, "vdss": 0.10915},
+                                            "fast_cascode": {"vds": 0.25801, "vdss": 0.1236},
+                                            "fast_switch": {"vds": 0.002611, "vdss": 0.3633},
+                                            "fast_tail": {"vds": 0.25771, "vdss": 0.16175},
+                                            "low_pair": {"vds": 0.41368, "vdss": 0.11227},
+                                            "low_cascode": {"vds": 0.19217, "vdss": 0.12237},
+                                            "low_tail": {"vds": 0.25898, "vdss": 0.15826},
+                                            "mirror_diode": {"vds": 0.30517, "vdss": 0.11535},
+                                            "mirror_output": {"vds": 0.72056, "vdss": 0.11536},
+                                            "gate_drop": {"vds": 0.061789, "vdss": 0.38059},
+                                            "drop_sink": {"vds": 0.54387, "vdss": 0.16472},
+                                            "reference_cascode": {"vds": 0.50249, "vdss": 0.12087},
+                                            "reference_diode": {"vds": 0.26424, "vdss": 0.15956}},
+                  "fast_plus_low_supply": {"fast_pair": {"vds": 0.20295, "vdss": 0.13271},
+                                           "fast_cascode": {"vds": 0.30163, "vdss": 0.12307},
+                                           "fast_switch": {"vds": 0.0026255, "vdss": 0.36229},
+                                           "fast_tail": {"vds": 0.25941, "vdss": 0.16175},
+                                           "low_pair": {"vds": 0.20713, "vdss": 0.13008},
+                                           "low_cascode": {"vds": 0.29623, "vdss": 0.12114},
+                                           "low_tail": {"vds": 0.26325, "vdss": 0.15826},
+                                           "mirror_diode": {"vds": 0.40339, "vdss": 0.16718},
+                                           "mirror_output": {"vds": 0.48893, "vdss": 0.16718},
+                                           "gate_drop": {"vds": 0.089663, "vdss": 0.30262},
+                                           "drop_sink": {"vds": 0.53105, "vdss": 0.16472},
+                                           "reference_cascode": {"vds": 0.50249, "vdss": 0.12087},
+                                           "reference_diode": {"vds": 0.26424, "vdss": 0.15956}},
+                  "low_power_minus": {"ring_a": 1.1456e-05, "ring_b": 5.9627e-05},
+                  "low_power_zero": {"ring_a": 3.5613e-05,
+                                     "ring_b": 3.5613e-05,
+                                     "supply_bias": 3.6792e-05,
+                                     "supply_transconductor": 0.00010586,
+                                     "fast_pair": {"ids": 7.4392e-10,
+                                                   "gm": 2.4351e-08,
+                                                   "gds": 1.8706e-08,
+                                                   "vth": 0.29098,
                                                    "vdss": 0.10859,
-                                                   "gmb": 3.0147e-09,
-                                                   "cgdol": 4.1083e-14,
-                                                   "cjd": 1.6522e-14},
-                                     "fast_switch": {"ids": 9.2172e-10,
-                                                     "gm": 2.5506e-08,
-                                                     "gds": 8.3942e-10,
-                                                     "vth": 0.41692,
+                                                   "gmb": 2.4212e-09,
+                                                   "cgdol": 4.108e-14,
+                                                   "cjd": 1.652e-14},
+                                     "fast_cascode": {"ids": 7.4292e-10,
+                                                      "gm": 2.4125e-08,
+                                                      "gds": 1.0894e-09,
+                                                      "vth": 0.27831,
+                                                      "vdss": 0.10858},
+                                     "fast_switch": {"ids": 7.4115e-10,
+                                                     "gm": 2.0436e-08,
+                                                     "gds": 8.611e-10,
+                                                     "vth": 0.41762,
                                                      "vdss": 0.1245},
-                                     "fast_tail": {"ids": 9.9773e-10,
-                                                   "gm": 7.4751e-09,
-                                                   "gds": 0.00067301,
-                                                   "vth": 0.18774,
-                                                   "vdss": 0.16045},
-                                     "low_pair": {"ids": 1.7535e-05,
-                                                  "gm": 0.00037659,
-                                                  "gds": 1.6953e-05,
-                                                  "vth": 0.27686,
-                                                  "vdss": 0.12073,
-                                                  "gmb": 3.7366e-05,
-                                                  "cgdol": 1.4498e-14,
-                                                  "cjd": 5.5179e-15},
-                                     "low_tail": {"ids": 1.7535e-05,
-                                                  "gm": 0.00022626,
-                                                  "gds": 5.0395e-06,
-                                                  "vth": 0.19432,
-                                                  "vdss": 0.15729},
-                                     "mirror_diode": {"ids": 1.7536e-05,
-                                                      "gm": 0.00039538,
-                                                      "gds": 1.8558e-06,
-                                                      "vth": 0.35456,
-                                                      "vdss": 0.11536,
-                                                      "cgg": 7.15e-13,
-                                                      "cgsol": 6.2789e-14,
-                                                      "cjd": 2.5398e-14},
-                                     "mirror_output": {"ids": 3.6061e-05,
-                                                       "gm": 0.00081912,
-                                                       "gds": 1.8586e-06,
+                                     "fast_tail": {"ids": 8.2354e-10,
+                                                   "gm": 5.806e-09,
+                                                   "gds": 0.00073137,
+                                                   "vth": 0.18616,
+                                                   "vdss": 0.16174},
+                                     "low_pair": {"ids": 1.7317e-05,
+                                                  "gm": 0.00037309,
+                                                  "gds": 1.6796e-05,
+                                                  "vth": 0.2769,
+                                                  "vdss": 0.12059,
+                                                  "gmb": 3.7012e-05,
+                                                  "cgdol": 1.4497e-14,
+                                                  "cjd": 5.5173e-15},
+                                     "low_cascode": {"ids": 1.7317e-05,
+                                                     "gm": 0.00037174,
+                                                     "gds": 1.7377e-05,
+                                                     "vth": 0.25426,
+                                                     "vdss": 0.12184},
+                                     "low_tail": {"ids": 1.7317e-05,
+                                                  "gm": 0.00022718,
+                                                  "gds": 6.7796e-06,
+                                                  "vth": 0.19337,
+                                                  "vdss": 0.15825},
+                                     "mirror_diode": {"ids": 1.7317e-05,
+                                                      "gm": 0.00039159,
+                                                      "gds": 1.8291e-06,
+                                                      "vth": 0.35455,
+                                                      "vdss": 0.11522,
+                                                      "cgg": 7.1253e-13,
+                                                      "cgsol": 6.2784e-14,
+                                                      "cjd": 2.5402e-14},
+                                     "mirror_output": {"ids": 3.5613e-05,
+                                                       "gm": 0.00081134,
+                                                       "gds": 1.8271e-06,
                                                        "vth": 0.35452,
-                                                       "vdss": 0.11537,
-                                                       "cgg": 1.4275e-12,
-                                                       "cgd": 1.2871e-16,
-                                                       "cgsol": 1.2408e-13,
-                                                       "cgdol": 1.0713e-13},
-                                     "gate_drop": {"ids": 5.5517e-12,
-                                                   "gm": -1.7156e-10,
-                                                   "gds": 0.00014808,
-                                                   "vth": 0.4119,
-                                                   "vdss": 0.35226},
-                                     "drop_sink": {"ids": 3.2368e-11,
-                                                   "gm": 9.0859e-11,
-                                                   "gds": 0.00011924,
+                                                       "vdss": 0.11523,
+                                                       "cgg": 1.4226e-12,
+                                                       "cgd": 1.2603e-16,
+                                                       "cgsol": 1.2407e-13,
+                                                       "cgdol": 1.0709e-13},
+                                     "gate_drop": {"ids": 5.3826e-12,
+                                                   "gm": -1.7232e-10,
+                                                   "gds": 0.0001483,
+                                                   "vth": 0.41183,
+                                                   "vdss": 0.3527},
+                                     "drop_sink": {"ids": 3.2558e-11,
+                                                   "gm": 8.8948e-11,
+                                                   "gds": 0.00012024,
                                                    "vth": 0.18015,
-                                                   "vdss": 0.16417}},
-                  "low_power_plus": {"ring_a": 6.0571e-05, "ring_b": 1.1558e-05}},
-           "ac": {"fast": {"differential": 0.00077685,
-                           "supply": 1.6743e-05,
-                           "bias_supply": 6.5363e-06,
-                           "common_mode": 3.2107e-05},
-                  "low_power": {"differential": 0.00012926}},
-           "degeneration": {"fast": 1068.8, "low_power": 9319.0},
-           "stage": {"nmos": {"ids": 0.00061047, "gm": 0.0035853, "vth": 0.27164},
-                     "pmos": {"ids": 0.0001684, "gm": 0.0013224, "vth": 0.36482}}}
+                                                   "vdss": 0.16471},
+                                     "reference_cascode": {"ids": 1.0043e-05,
+                                                           "gm": 0.00020861,
+                                                           "gds": 7.2847e-06,
+                                                           "vth": 0.2546,
+                                                           "vdss": 0.12089},
+                                     "reference_diode": {"ids": 1.0043e-05,
+                                                         "gm": 0.00013022,
+                                                         "gds": 3.8674e-06,
+                                                         "vth": 0.19067,
+                                                         "vdss": 0.15955}},
+                  "low_power_plus": {"ring_a": 5.9627e-05, "ring_b": 1.1456e-05}},
+           "ac": {"fast": {"differential": 0.00080988,
+                           "supply": 1.4687e-05,
+                           "bias_supply": 5.56e-06,
+                           "common_mode": 1.8109e-06},
+                  "low_power": {"differential": 0.00012701}},
+           "degeneration": {"fast": 939.57, "low_power": 9319.0},
+           "stage": {"nmos": {"ids": 0.00061592, "gm": 0.0036011, "vth": 0.27164},
+                     "pmos": {"ids": 0.00017035, "gm": 0.0013307, "vth": 0.36482}}}
 
 
 # main
