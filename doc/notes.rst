@@ -554,3 +554,65 @@ difference settled within 1%. At the three corners that count is 0, with
 the difference settled in 142 ns to 148 ns (to low power) and 21 ns to 27 ns
 (to fast) in single settling runs. Replayed on the typical run, holds of 5
 and 4 clocks give 3 such codes, all after the change to low power.
+
+Pair headroom at full scale
+---------------------------
+
+At slow_cold, 1.05 V and +200 mV the input pairs ran 87 mV below
+saturation (sizing script), because their drains sat one diode V_SG below
+the supply. Narrower pairs and wider diodes reached only -4 mV. In the fast
+range each tune mirror's gate is now held below its diode's drain by 7.5 uA
+through a 4 um/1 um triode pmos. The drop is 116 mV to 204 mV at slow_cold
+and 46 mV to 57 mV at fast_hot, where the diodes themselves have the least
+room, and every fast-range signal-path device keeps 64 mV or more of
+V_DS - V_DSAT at slow_cold, 1.05 V and +-200 mV. A first drop of 2 um/1 um
+at 5 uA formed a pole of about 80 ns with the mirror gates, and a slow_cold
+tuning plateau drifted 0.225% against 0.1%. The drop is shorted in the
+low-power range, where the low-power pair still sits 8 mV below saturation
+at slow_cold, 1.05 V and +200 mV (block deck), so that case stays open. The
+7.5 uA sink sets an unmodulated floor under each ring current and adds its
+own mismatch: the fast swing at fast_hot fell from 21.1 MHz to 20.7 MHz,
+and the ring mismatch of two samples rose from 0.06% to about 0.2%
+(rejection bench, typical and slow_cold).
+
+Low-voltage cascode, second form
+--------------------------------
+
+The cascode line is set by a 2.3 um/4 um diode on a pmos-mirrored copy of
+the reference current, a sixth of the reference's W/L, so it follows the
+tails' V_DSAT where the fixed resistor drop of the first form did not. The
+cascodes are 1 um long, because a 0.13 um device's threshold (about 0.46 V)
+does not follow the 4 um diode's (about 0.18 V). The reference is cascoded
+the same way, and a follower drives the mirror gate, because at fast_hot
+V_GS of the long devices falls to about 0.3 V and a diode-connected
+cascoded reference would leave saturation. A 1.3 pF cap_cmim on the
+reference node damps the loop through the follower, which rang without it.
+The fast range switches sit under the fast cascodes, and the fast and
+low-power cascode lines are filtered apart, so vcascode moves 13 mV to
+23 mV at a range change against 215 mV to 350 mV with the switches above.
+In single runs of the rejection bench (two samples) K_CM per ring fell
+from 9.4 MHz/V to 0.7 MHz/V at typical and K_VP at slow_cold from
+6.9 MHz/V to 3.8 MHz/V, while K_VP at typical rose from 3.6 MHz/V to
+4.1 MHz/V with the mirror gate drop. Every tail, cascode and reference
+device keeps 62 mV or more at the three corners (sizing script).
+Settling to low power rose to 162.5 ns at typical, above the 160 ns aim,
+and the fast swing at fast_hot is 20.57 MHz against 20 MHz.
+
+Multi-edge clear, second form
+-----------------------------
+
+With one edge, taps 0, 5 and 10 are never high together, and neither are
+taps 0, 3, 6, 9 and 12. With three or five edges one of these groups is in
+phase. Each group drives its own stack of 0.3 um/0.5 um nmos into its own
+sense node, pulled up by a pmos mirrored from an nmos whose gate is on the
+ring's rail, so the pull-up follows the taps' drive over range and corner
+where the first form's fixed pull-up did not. When either node falls below
+the trigger threshold, a one-shot holds tap 0 low until the ring has
+emptied. On the ring alone (``make clear-check``) three and five edges
+clear in 57 ns to 160 ns in the fast range and 140 ns to 443 ns in low
+power at the three corners, and in one-edge operation the sense nodes stay
+at least 0.48 V above the threshold at every end of both ranges. At the
+very bottom of the low-power range at slow_cold (9.4 uA) five edges take
+1526 ns to clear, which stays open. The clear slows the fast ring by 0.12%,
+against 0.72% for the first form, and holds tap 0 at power-up, which leaves
+the start-up figures unchanged.

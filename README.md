@@ -16,7 +16,7 @@ and CMRR*, Section IV).
        │   │ slices, rppd R_D     (switched gate loads)   │            ▼
  iref ─┼──►└──────────▲───────────────────▲───────────────┘   sampler (30 StrongARM
 range ─┴──► bias ─────┘ vtail_fast/low    │ sel_low                  latches, clock buffer)
-            (reference diode, range buffer: sel_fast, sel_low)         │ sa, sb
+            (cascoded mirror, range buffer: sel_fast, sel_low)         │ sa, sb
                                                               clk ────►│
                                                                        ▼
                                       range ──► decoder (SystemVerilog) ─► code[5:0], valid
@@ -28,6 +28,14 @@ less into ring B. Each clock, a latch on every tap compares tap k with tap k+1
 of the same ring, and the decoder turns the 15 decisions of each ring into a
 phase of 0 to 29 stage delays. The code is the difference of the two rings'
 phase increments, D = ΔφA − ΔφB, in two's complement.
+
+The bias is a cascoded mirror. Its cascode line is set by a diode of a sixth
+of the reference's W/L on its own copy of the reference current, so the
+line follows the tails' V_DSAT over the corners. In the fast range each tune
+mirror's gate sits below its diode's drain by a small triode drop, which
+keeps the input pairs saturated at full scale on a low supply. Each ring has
+a clear circuit on taps that are in phase only when three or five edges
+circulate, and it then holds tap 0 low until the ring runs with one edge.
 
 ## Key parameters
 
@@ -197,10 +205,11 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 
 | Block | File | Subcircuit ports |
 |---|---|---|
-| bias | circuit/bias.sp | vdd vss iref range vtail_fast vtail_low sel_fast sel_low |
-| transconductor | circuit/transconductor.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast rail_a rail_b |
+| bias | circuit/bias.sp | vdd vss iref range vtail_fast vtail_low vcascode sel_fast sel_low |
+| transconductor | circuit/transconductor.sp | vdd vss vinp vinn vtail_fast vtail_low vcascode sel_fast rail_a rail_b |
 | ring | circuit/ring.sp | rail vss sel_low sel_fast t0 … t14 |
-| core | circuit/core.sp | vdd vss vinp vinn vtail_fast vtail_low sel_fast sel_low ta0 … ta14 tb0 … tb14 |
+| ring_clear | circuit/ring.sp | vdd vss rail t0 t3 t5 t6 t9 t10 t12 |
+| core | circuit/core.sp | vdd vss vinp vinn vtail_fast vtail_low vcascode sel_fast sel_low ta0 … ta14 tb0 … tb14 |
 | strongarm | circuit/strongarm.sp | vdd vss clk inp inn q qb |
 | sampler | circuit/sampler.sp | vdd vss clk ta0 … ta14 tb0 … tb14 sa0 … sa14 sb0 … sb14 |
 | isophase | circuit/isophase.sp | vdd vss vinp vinn iref range clk sa0 … sa14 sb0 … sb14 |
