@@ -208,11 +208,13 @@ from the schematic.
      - serious
      - The specification names a cascoded-mirror bias; the tail gate lines
        come straight from the reference diode.
-     - Open. A first low-voltage cascode lowered K_CM per ring about seven
-       times, but ran its reference cascode in triode at typical and
-       fast_hot and read a larger mismatch (design notes).
-     - Rejection, tuning and settling runs of that attempt. signoff/pending,
-       bias_cascode.
+     - A low-voltage cascode whose line is set by a diode of a sixth of the
+       reference's W/L, 1 um cascodes, and a cascoded reference behind a
+       gate follower (design notes). A first form with a fixed resistor
+       drop ran its reference cascode in triode and was not kept.
+     - Sizing script (62 mV or more of V_DS - V_DSAT on every tail, cascode
+       and reference device at the three corners), and every row of the
+       whole sign-off run.
    * - L3
      - serious
      - The fast tail gate line moved 106 mV to 129 mV at a range change.
@@ -223,10 +225,12 @@ from the schematic.
    * - L4
      - serious
      - A ring started with three edges keeps them.
-     - Open. A first clear circuit cleared three edges in both ranges but
-       not five in low power, with little margin against false triggers
-       (design notes).
-     - Ring-alone runs of that attempt. signoff/pending, three_edge_startup.
+     - A clear circuit on each ring: tap stacks against pull-ups that
+       follow the rail, and a one-shot that holds tap 0 low (design notes).
+       Five edges at the bottom of the low-power range at slow_cold take
+       1526 ns, which stays open.
+     - Three-edge bench at the three corners (row three_edge_clear), and
+       ``make clear-check`` on the ring alone.
    * - L5
      - serious
      - PSRR away from zero input: 42.2 dB at -66 mV.
@@ -235,8 +239,12 @@ from the schematic.
    * - C1
      - serious
      - The input pairs leave saturation at +200 mV on a low supply.
-     - Open.
-     - signoff/pending, pair_headroom.
+     - In the fast range each tune mirror gate is held below its diode's
+       drain by a triode drop, so every fast-range signal-path device keeps
+       64 mV or more at slow_cold, 1.05 V, +-200 mV. The low-power pair is
+       still 8 mV short there.
+     - Sizing script. signoff/pending, pair_headroom, for the low-power
+       range.
    * - C2
      - serious
      - PSRR and CMRR only at zero input; the tune mirror outputs have
