@@ -616,3 +616,17 @@ very bottom of the low-power range at slow_cold (9.4 uA) five edges take
 1526 ns to clear, which stays open. The clear slows the fast ring by 0.12%,
 against 0.72% for the first form, and holds tap 0 at power-up, which leaves
 the start-up figures unchanged.
+
+Sign-off time with the new benches
+----------------------------------
+
+The whole sign-off run on a fresh clone, with the cascoded bias, the clear
+circuit, the longer convert bench and the convert_low_power and three_edge
+benches, took 42.6 minutes on 8 cores and 282.3 CPU-minutes, as
+``.ci/run`` printed it, on the same 32 MB machine as the entry above, and
+met 19 of the 26 rows. convert rose from 39.4 to 47.5 CPU-minutes with its
+two levels at +-200 mV, convert_low_power added 36.6 and three_edge 10.5,
+while rejection fell from 87.5 to 82.0. The run starts the benches in the
+order of the specification's rows and then those of the project's own
+rows, whatever their order in the configuration, so the two new benches
+start last and set the end of the run.

@@ -64,76 +64,89 @@ layout.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| PSRR, fast range | ≥ 40 dB | above 63.4 dB | slow_cold | above 68.1 dB typical, above 71.9 dB fast_hot | met (stretch 50 dB met) |
-| CMRR, fast range | ≥ 28 dB | above 61.8 dB | slow_cold | above 66.5 dB typical, above 70.3 dB fast_hot | met |
-| Ring mismatch, one sigma | ≤ 2% | 0.67% | slow_cold | 0.51% typical | met |
-| Fast range, lowest frequency | ≥ 10 MHz | 14.68 MHz | slow_cold | 18.03 typical, 23.57 fast_hot | met |
-| Fast range, highest frequency | ≤ 85 MHz | 77.35 MHz | typical | 75.99 slow_cold, 76.86 fast_hot | met |
-| Fast range, one-sided swing | ≥ 20 MHz | 21.12 MHz | fast_hot | 23.76 typical, 24.89 slow_cold | met |
-| Low-power range, lowest frequency | ≥ 1.25 MHz | 2.028 MHz | slow_cold | 2.661 typical, 3.148 fast_hot | met |
-| Low-power range, highest frequency | ≤ 10.6 MHz | 9.708 MHz | fast_hot | 9.242 typical, 9.045 slow_cold | met |
-| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.836 MHz | fast_hot | 2.919 typical, 3.267 slow_cold | met |
-| Settling, fast to low power | ≤ 200 ns | 152 ns | typical | 144 slow_cold, 138 fast_hot | met |
-| Settling, low power to fast | ≤ 200 ns | 26 ns | fast_hot | 25 typical, 21 slow_cold | met |
-| Power, fast range | ≤ 2 mW | 0.773 mW | typical | | met |
-| Power, low-power range | ≤ 0.3 mW | 0.166 mW | typical | | met |
-| Conversion errors, typical and every corner | 0 | 0 | all three | | met |
-| Start-up, worse range | ≤ 1000 ns | 504 ns | fast_hot | 458 typical, 458 slow_cold | met |
+| PSRR, fast range | ≥ 40 dB | above 64.1 dB | typical | above 64.4 dB slow_cold, above 72.2 dB fast_hot | met (stretch 50 dB met) |
+| CMRR, fast range | ≥ 28 dB | above 62.5 dB | typical | above 62.8 dB slow_cold, above 70.6 dB fast_hot | met |
+| Ring mismatch, one sigma | ≤ 2% | 0.62% | slow_cold | 0.51% typical | met |
+| Fast range, lowest frequency | ≥ 10 MHz | 16.40 MHz | slow_cold | 19.76 typical, 23.93 fast_hot | met |
+| Fast range, highest frequency | ≤ 85 MHz | 78.58 MHz | slow_cold | 77.17 typical, 75.78 fast_hot | met |
+| Fast range, one-sided swing | ≥ 20 MHz | 20.55 MHz | fast_hot | 23.12 typical, 25.37 slow_cold | met |
+| Low-power range, lowest frequency | ≥ 1.25 MHz | 2.227 MHz | slow_cold | 2.642 typical, 2.942 fast_hot | met |
+| Low-power range, highest frequency | ≤ 10.6 MHz | 9.443 MHz | fast_hot | 9.134 typical, 9.137 slow_cold | met |
+| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.793 MHz | fast_hot | 2.871 typical, 3.222 slow_cold | met |
+| Settling, fast to low power | ≤ 200 ns | 161 ns | typical | 151 slow_cold, 151 fast_hot | met |
+| Settling, low power to fast | ≤ 200 ns | 50 ns | slow_cold | 33 typical, 25 fast_hot | met |
+| Valid codes while the rings settle (own row) | 0 | 0 | all three | | met |
+| Power, fast range | ≤ 2 mW | 0.826 mW | typical | | met |
+| Power, low-power range | ≤ 0.3 mW | 0.201 mW | typical | | met |
+| Conversion errors, fast range, typical and every corner | 0 | 0 | all three | | met |
+| Conversion errors, low-power range after a change (own row) | 0 | 0 | all three | | met |
+| Start-up, worse range | ≤ 1000 ns | 455 ns | slow_cold | 328 typical, 336 fast_hot | met |
+| Three edges to one edge (own row) | ≤ 1000 ns | 96 ns | slow_cold | 67 typical, 57 fast_hot | met |
 | SNDR (model), model agreement | | | | | model not built yet |
 | Decoder bench, reset, slack, routing | | | | | not built yet |
 
 The rejection bench resolves a shift of the frequency difference down to
 three times its floor (see Benches), so a PSRR or CMRR figure of "above N dB"
-is that bound. In this run 29 of the 30 PSRR figures and 28 of the 30 CMRR
-figures were such bounds, and the one PSRR that the bench resolved was
-73.8 dB (fast_hot, sample 7). Other figures of the same run: codes per volt
-45.8 (typical), 48.7 (slow_cold) and 40.7 (fast_hot), supply sensitivity
-K_VP per ring 3.53 to 3.63 MHz/V (typical) and 6.69 to 6.90 MHz/V
-(slow_cold), gain of the frequency difference 308 MHz/V (typical), and a
-swing after a range change of 58 mV, 50 mV and 70 mV on the fast tail gate
-line and 2.7 mV, 2.3 mV and 3.9 mV on the low-power one (typical,
-slow_cold, fast_hot). The fast line's swing is a spike under 1 ns, and it is
-an open item (signoff/pending).
+is that bound. In this run 22 of the 30 PSRR figures and 28 of the 30 CMRR
+figures were such bounds. The lowest PSRR that the bench resolved was
+67.2 dB (slow_cold, sample 7), and the lowest CMRR 75.3 dB (fast_hot,
+sample 3). Other figures of the same run: codes per volt 45.2 (typical),
+49.7 (slow_cold) and 40.4 (fast_hot) in the fast range, and 39.0, 41.5 and
+39.1 in the low-power range, supply sensitivity K_VP per ring 3.66 to
+4.15 MHz/V (typical), K_CM per ring 0.66 to 0.72 MHz/V (typical), gain of
+the frequency difference 354 MHz/V (typical), and a swing after a range
+change of 56.5 mV, 50.5 mV and 69.3 mV on the fast tail gate line and
+1.3 mV, 0.6 mV and 2.6 mV on the low-power one (typical, slow_cold,
+fast_hot). The fast line's swing is a spike under 1 ns, and it is an open
+item (signoff/pending).
 
 The sizing script (`python3 -m isophase.sizing`) predicts the frequencies
-within a few percent from the ring alone: 9.73 MHz at the low-power top at
-fast_hot against 9.71 MHz measured, and a frequency spread at fixed current
+within a few percent from the ring alone: 9.47 MHz at the low-power top at
+fast_hot against 9.44 MHz measured, and a frequency spread at fixed current
 of 1.03 (fast) and 1.07 (low power) over the corners and crossings. Its
-PSRR and CMRR predictions, from the kit's mismatch only, are 74 dB and
-71 dB worst of 10 at slow_cold.
+PSRR and CMRR predictions, from the kit's mismatch only, are 77 dB and
+99 dB worst of 10 at slow_cold.
 
-The whole run took 42.8 minutes of wall time on 8 cores of an AMD EPYC
-with 32 MB of L3 cache and 241.0 CPU-minutes, as `.ci/run` printed it. The
-previous circuit's benches took 58.9 minutes and 370.3 CPU-minutes on a
-slower machine with 8 MB of L3, and 40.4 minutes and 235.8 CPU-minutes on
-an earlier one; the first circuit's benches had taken 89 minutes and about
-600 CPU-minutes.
+The whole run took 42.6 minutes of wall time on 8 cores of an AMD EPYC
+with 32 MB of L3 cache and 282.3 CPU-minutes, as `.ci/run` printed it. The
+convert_low_power and three_edge benches, the two levels added to convert
+and the cascoded bias account for the rise from the 241.0 CPU-minutes of
+the previous circuit on the same machine. The run starts the benches in the
+order of the specification's rows and then the benches of the project's own
+rows, so convert_low_power and three_edge start last.
 
 | Bench | typical | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| rejection (10 samples each) | 34.7 | 28.6 | 24.2 | 87.5 |
-| tuning | 7.5 | 7.8 | 6.6 | 21.8 |
-| settling | 12.1 | 14.7 | 12.4 | 39.1 |
+| rejection (10 samples each) | 26.8 | 28.1 | 27.1 | 82.0 |
+| tuning | 7.9 | 8.4 | 7.5 | 23.9 |
+| settling | 11.2 | 13.5 | 11.6 | 36.3 |
 | power | 3.6 | | | 3.6 |
-| convert | 11.4 | 14.8 | 13.2 | 39.4 |
-| startup | 14.8 | 15.3 | 15.1 | 45.2 |
-| planted fault (power) | 4.4 | | | 4.4 |
-| all | | | | 241.0 |
+| convert | 14.2 | 18.0 | 15.3 | 47.5 |
+| convert_low_power | 11.0 | 13.3 | 12.2 | 36.6 |
+| startup | 12.2 | 12.4 | 13.1 | 37.7 |
+| three_edge | 3.1 | 4.1 | 3.4 | 10.5 |
+| planted fault (power) | 4.2 | | | 4.2 |
+| all | | | | 282.3 |
 
 ### Characterisation outside CI
 
 These runs were made once on the schematic, outside CI, and are not rows.
-`make fixture-check` found the latch load equal to the whole held sampler
-within 0.002% in every ring frequency and 0.27% in K_VP, K_CM and the gain
-at the three corners. `make decoding-check` found no clock at which the
-replayed decoder differs from the co-simulated one, in convert and settling
-at the three corners; that run was made on the longer convert (1.8 µs) and
-settling (3.3 µs) benches, before their last cut, and has not been repeated
-since, while the replay itself has not changed. `make kv-sweep` gave monotonic curves for both rings in both ranges at the
-three corners (fast range 18.04 to 77.35 MHz at typical, 14.68 to 76.02 MHz
-at slow_cold and 23.58 to 76.87 MHz at fast_hot). The fixture and decoding
-checks were run on the earlier ring loads (cap_cmim) and have not been
-repeated on the gate loads.
+None of them has been repeated on the cascoded bias, the mirror gate drop
+and the clear circuit, so their figures belong to the earlier circuits
+named here. `make fixture-check` found the latch load equal to the whole
+held sampler within 0.002% in every ring frequency and 0.27% in K_VP, K_CM
+and the gain at the three corners (cap_cmim ring loads). `make
+decoding-check` found no clock at which the replayed decoder differs from
+the co-simulated one, in convert and settling at the three corners, on the
+earlier decoder, convert (1.8 µs) and settling (3.3 µs) benches. With the
+decoder's range_sync output, `make decoding-check
+DECODING_BENCHES=convert_low_power DECODING_CORNERS=typical` compared 67
+clocks of code, valid and range_sync and found none that differ (gate
+loads, before the cascode). `make kv-sweep` gave monotonic curves for both
+rings in both ranges at the three corners on the gate loads (fast range
+18.04 to 77.35 MHz at typical, 14.68 to 76.02 MHz at slow_cold and 23.58 to
+76.87 MHz at fast_hot). `make clear-check` runs the clear circuit on the
+ring alone; its figures are in the design notes (multi-edge clear).
 
 ## Benches
 
@@ -155,6 +168,7 @@ instead of giving a figure.
 | convert | conversion errors, fast range, eight levels from −200 mV to +200 mV | whole sampler, clocked | 2.18 µs |
 | convert_low_power | conversion errors, low-power range after a change, −200 mV and +200 mV | whole sampler, clocked | 2.18 µs |
 | startup | start-up time in both ranges | whole sampler, clocked | 1.0 µs and 1.5 µs |
+| three_edge | time from a start with three edges to one edge, both rings | whole sampler, clocked | 0.45 µs |
 
 The tuning and rejection benches hold the sampler's clock low, and load each
 tap with bench/latch_load.sp instead of the whole sampler. It holds each
