@@ -571,9 +571,9 @@ tuning plateau drifted 0.225% against 0.1%. The drop is shorted in the
 low-power range, where the low-power pair still sits 8 mV below saturation
 at slow_cold, 1.05 V and +200 mV (block deck), so that case stays open. The
 7.5 uA sink sets an unmodulated floor under each ring current and adds its
-own mismatch: the fast swing at fast_hot fell from 21.1 MHz to 20.7 MHz,
-and the ring mismatch of two samples rose from 0.06% to about 0.2%
-(rejection bench, typical and slow_cold).
+own mismatch: the fast swing at fast_hot fell from 21.1 MHz to 20.7 MHz
+(single tuning run), and the ring mismatch of two samples rose from 0.06%
+to about 0.2% (single rejection runs at typical and slow_cold).
 
 Low-voltage cascode, second form
 --------------------------------
@@ -594,9 +594,10 @@ In single runs of the rejection bench (two samples) K_CM per ring fell
 from 9.4 MHz/V to 0.7 MHz/V at typical and K_VP at slow_cold from
 6.9 MHz/V to 3.8 MHz/V, while K_VP at typical rose from 3.6 MHz/V to
 4.1 MHz/V with the mirror gate drop. Every tail, cascode and reference
-device keeps 62 mV or more at the three corners (sizing script).
-Settling to low power rose to 162.5 ns at typical, above the 160 ns aim,
-and the fast swing at fast_hot is 20.57 MHz against 20 MHz.
+device keeps 62 mV or more at the three corners (sizing script). In the
+whole sign-off run with the clear circuit, settling to low power reads
+161 ns at typical, above the 160 ns aim, and the fast swing at fast_hot is
+20.55 MHz against 20 MHz, the smallest margin of any row.
 
 Multi-edge clear, second form
 -----------------------------
