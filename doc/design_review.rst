@@ -175,6 +175,13 @@ Second review
        yet.
      - The two runs above, once, outside CI. The rejection rows themselves
        are at zero input with the clock held.
+   * - S3
+     - minor
+     - Rejection stated over the whole input; the clock's change of rate
+       at a range change and the start-up conditions unstated; swing and
+       fast top rows met with no word of the crossings.
+     - Stated in the README and signoff/pending.
+     - Documents only.
 
 First circuit review
 --------------------
@@ -234,8 +241,10 @@ from the schematic.
    * - L5
      - serious
      - PSRR away from zero input: 42.2 dB at -66 mV.
-     - Open: the rejection bench over the input range is not run yet.
-     - Not run yet.
+     - Open (signoff/pending, rejection_over_input): PSRR falls below
+       40 dB toward +-200 mV.
+     - The -66 mV run of S2, once, outside CI. The rejection bench
+       measures at zero input alone.
    * - C1
      - serious
      - The input pairs leave saturation at +200 mV on a low supply.

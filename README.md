@@ -4,10 +4,11 @@ isophase is a pseudo-differential ring-oscillator VCO quantizer on IHP SG13G2
 1.2 V MOS, made for the digital control loop of a multiphase buck controller.
 It turns a differential error voltage into a first-order noise-shaped code at
 200 MS/s (fast range) or 25 MS/s (low-power range). Two current-fed rings share
-one supply and one layout, so a supply or common-mode step moves both alike and
-reaches the code only through their mismatch (Borgmans and Rombouts, *The
-Mismatch Performance of Pseudo Digital Ring Oscillators Used in VCO ADCs: PSRR
-and CMRR*, Section IV).
+one supply and one layout. At zero input, where both rings carry the same
+current, a supply or common-mode step moves both alike and reaches the code
+only through their mismatch (Borgmans and Rombouts, *The Mismatch Performance
+of Pseudo Digital Ring Oscillators Used in VCO ADCs: PSRR and CMRR*,
+Section IV).
 
 ```
  vinp ─┐   ┌─────────────── core ────────────────────────┐
@@ -64,26 +65,30 @@ layout.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| PSRR, fast range | ≥ 40 dB | above 64.1 dB | typical | above 64.4 dB slow_cold, above 72.2 dB fast_hot | met (stretch 50 dB met) |
-| CMRR, fast range | ≥ 28 dB | above 62.5 dB | typical | above 62.8 dB slow_cold, above 70.6 dB fast_hot | met |
+| PSRR, fast range, at zero input | ≥ 40 dB | above 64.1 dB | typical | above 64.4 dB slow_cold, above 72.2 dB fast_hot | met (stretch 50 dB met) |
+| CMRR, fast range, at zero input | ≥ 28 dB | above 62.5 dB | typical | above 62.8 dB slow_cold, above 70.6 dB fast_hot | met |
 | Ring mismatch, one sigma | ≤ 2% | 0.62% | slow_cold | 0.51% typical | met |
 | Fast range, lowest frequency | ≥ 10 MHz | 16.40 MHz | slow_cold | 19.76 typical, 23.93 fast_hot | met |
-| Fast range, highest frequency | ≤ 85 MHz | 78.58 MHz | slow_cold | 77.17 typical, 75.78 fast_hot | met |
-| Fast range, one-sided swing | ≥ 20 MHz | 20.55 MHz | fast_hot | 23.12 typical, 25.37 slow_cold | met |
+| Fast range, highest frequency | ≤ 85 MHz | 78.58 MHz | slow_cold | 77.17 typical, 75.78 fast_hot | met at the three corners, missed at a crossing (signoff/pending) |
+| Fast range, one-sided swing | ≥ 20 MHz | 20.55 MHz | fast_hot | 23.12 typical, 25.37 slow_cold | met at the three corners, missed at a crossing (signoff/pending) |
 | Low-power range, lowest frequency | ≥ 1.25 MHz | 2.227 MHz | slow_cold | 2.642 typical, 2.942 fast_hot | met |
 | Low-power range, highest frequency | ≤ 10.6 MHz | 9.443 MHz | fast_hot | 9.134 typical, 9.137 slow_cold | met |
-| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.793 MHz | fast_hot | 2.871 typical, 3.222 slow_cold | met |
-| Settling, fast to low power | ≤ 200 ns | 161 ns | typical | 151 slow_cold, 151 fast_hot | met |
-| Settling, low power to fast | ≤ 200 ns | 50 ns | slow_cold | 33 typical, 25 fast_hot | met |
+| Low-power range, one-sided swing | ≥ 2.5 MHz | 2.793 MHz | fast_hot | 2.871 typical, 3.222 slow_cold | met at the three corners, missed at a crossing (signoff/pending) |
+| Settling, fast to low power, from range_sync at the range pin, two clocks after the request | ≤ 200 ns | 161 ns | typical | 151 slow_cold, 151 fast_hot | met |
+| Settling, low power to fast, from range_sync at the range pin, two clocks after the request | ≤ 200 ns | 50 ns | slow_cold | 33 typical, 25 fast_hot | met |
 | Valid codes while the rings settle (own row) | 0 | 0 | all three | | met |
 | Power, fast range | ≤ 2 mW | 0.826 mW | typical | | met |
 | Power, low-power range | ≤ 0.3 mW | 0.201 mW | typical | | met |
 | Conversion errors, fast range, typical and every corner | 0 | 0 | all three | | met |
 | Conversion errors, low-power range after a change (own row) | 0 | 0 | all three | | met |
-| Start-up, worse range | ≤ 1000 ns | 455 ns | slow_cold | 328 typical, 336 fast_hot | met |
+| Start-up, worse range, from the supply at 90% (supply and reference ramped together over 100 ns, clock running from 100 ns after the ramp) | ≤ 1000 ns | 455 ns | slow_cold | 328 typical, 336 fast_hot | met |
 | Three edges to one edge (own row) | ≤ 1000 ns | 96 ns | slow_cold | 67 typical, 57 fast_hot | met |
 | SNDR (model), model agreement | | | | | model not built yet |
 | Decoder bench, reset, slack, routing | | | | | not built yet |
+
+In the settling bench the request to low power at 293 ns reaches the range
+pin at 300.1 ns on the fast clock, and the request to fast at 1525 ns reaches
+it at 1600.1 ns on the slow clock; the clock changes rate on the next clock.
 
 The rejection bench resolves a shift of the frequency difference down to
 three times its floor (see Benches), so a PSRR or CMRR figure of "above N dB"
@@ -212,7 +217,7 @@ floor would give, so PSRR and CMRR figures of that kind read "above N dB".
 | iref | input | analog | 10 µA into the pin |
 | range | input | digital | range request to the decoder, 1 for the fast range, 0 for the low-power range |
 | range_sync | output | digital | range after the decoder's two-flop synchroniser, which drives the range pin of circuit/isophase.sp |
-| clk | input | digital | sample clock, 200 MHz or 25 MHz |
+| clk | input | digital | sample clock, 200 MHz or 25 MHz, which must change rate on the first clock after range_sync changes |
 | rst_n | input | digital | decoder reset, active low |
 | code[5:0] | output | digital | D = ΔφA − ΔφB, one per clock, three clocks after the sample |
 | valid | output | digital | low after reset, and from the clock after range_sync changes for 16 clocks (to the fast range) or 9 clocks (to low power) |
