@@ -177,9 +177,8 @@ Second review
        are at zero input with the clock held.
    * - S3
      - minor
-     - Rejection stated over the whole input; the clock's change of rate
-       at a range change and the start-up conditions unstated; swing and
-       fast top rows met with no word of the crossings.
+     - Rejection stated over the whole input; the clock's change of rate,
+       the start-up conditions and the misses at crossings unstated.
      - Stated in the README and signoff/pending.
      - Documents only.
 
