@@ -112,26 +112,25 @@ of 1.03 (fast) and 1.07 (low power) over the corners and crossings. Its
 PSRR and CMRR predictions, from the kit's mismatch only, are 77 dB and
 99 dB worst of 10 at slow_cold.
 
-The whole run took 42.6 minutes of wall time on 8 cores of an AMD EPYC
-with 32 MB of L3 cache and 282.3 CPU-minutes, as `.ci/run` printed it. The
-convert_low_power and three_edge benches, the two levels added to convert
-and the cascoded bias account for the rise from the 241.0 CPU-minutes of
-the previous circuit on the same machine. The run starts the benches in the
-order of the specification's rows and then the benches of the project's own
-rows, so convert_low_power and three_edge start last.
+The whole run took 39.6 minutes of wall time on 8 cores of an Intel Xeon at
+2.6 GHz with 48 MB of L3 cache and 267.8 CPU-minutes, as `.ci/run` printed
+it. The same circuit took 42.6 minutes and 282.3 CPU-minutes on 8 cores of an
+AMD EPYC with 32 MB of L3 cache. The run starts the benches in the order of
+the specification's rows and then the benches of the project's own rows, so
+convert_low_power and three_edge start last.
 
 | Bench | typical | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| rejection (10 samples each) | 26.8 | 28.1 | 27.1 | 82.0 |
-| tuning | 7.9 | 8.4 | 7.5 | 23.9 |
-| settling | 11.2 | 13.5 | 11.6 | 36.3 |
+| rejection (10 samples each) | 24.7 | 24.9 | 25.3 | 74.9 |
+| tuning | 7.5 | 8.2 | 7.2 | 22.9 |
+| settling | 11.3 | 13.5 | 11.6 | 36.4 |
 | power | 3.6 | | | 3.6 |
-| convert | 14.2 | 18.0 | 15.3 | 47.5 |
-| convert_low_power | 11.0 | 13.3 | 12.2 | 36.6 |
-| startup | 12.2 | 12.4 | 13.1 | 37.7 |
-| three_edge | 3.1 | 4.1 | 3.4 | 10.5 |
-| planted fault (power) | 4.2 | | | 4.2 |
-| all | | | | 282.3 |
+| convert | 14.3 | 17.6 | 14.7 | 46.6 |
+| convert_low_power | 11.1 | 12.2 | 10.6 | 33.8 |
+| startup | 12.2 | 12.3 | 12.3 | 36.8 |
+| three_edge | 2.9 | 3.3 | 2.8 | 9.0 |
+| planted fault (power) | 3.7 | | | 3.7 |
+| all | | | | 267.8 |
 
 ### Characterisation outside CI
 
