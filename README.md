@@ -88,7 +88,8 @@ layout.
 
 In the settling bench the request to low power at 293 ns reaches the range
 pin at 300.1 ns on the fast clock, and the request to fast at 1525 ns reaches
-it at 1600.1 ns on the slow clock; the clock changes rate on the next clock.
+it at 1600.1 ns on the slow clock; each time the clock runs at its new rate
+from the next clock on.
 
 The rejection bench resolves a shift of the frequency difference down to
 three times its floor (see Benches), so a PSRR or CMRR figure of "above N dB"
