@@ -114,11 +114,13 @@ PSRR and CMRR predictions, from the kit's mismatch only, are 77 dB and
 99 dB worst of 10 at slow_cold.
 
 The whole run took 39.6 minutes of wall time on 8 cores of an Intel Xeon at
-2.6 GHz with 48 MB of L3 cache and 267.8 CPU-minutes, as `.ci/run` printed
-it. The same circuit took 42.6 minutes and 282.3 CPU-minutes on 8 cores of an
-AMD EPYC with 32 MB of L3 cache. The run starts the benches in the order of
-the specification's rows and then the benches of the project's own rows, so
-convert_low_power and three_edge start last.
+2.6 GHz with 48 MB of L3 cache and 267.8 CPU-minutes, as `.ci/run` printed it.
+A second whole run of the same circuits and benches on that machine, with the
+same figures, took 48.3 minutes and 328.2 CPU-minutes, so the machine's load
+moves the time by a fifth. The same circuit took 42.6 minutes and 282.3
+CPU-minutes on 8 cores of an AMD EPYC with 32 MB of L3 cache. The run starts the
+benches in the order of the specification's rows and then the benches of the
+project's own rows, so convert_low_power and three_edge start last.
 
 | Bench | typical | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
